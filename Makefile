@@ -1,0 +1,53 @@
+# ==============================================================================
+# Makefile : kurtau build, simulation and test targets
+# ==============================================================================
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/kurtau.toml
+RECORDS := doc/records
+
+export PYTHONPATH := $(CURDIR)
+
+include rtl/Makefile.inc
+
+.PHONY: all rtl typ corners mc nominal test signoff clean
+
+all: rtl
+
+rtl: build/rtl/kurtau_seq_cosim.vvp
+
+# ------------------------------------------------------------------------------
+# Module runs
+# ------------------------------------------------------------------------------
+
+typ: rtl
+	$(SIGNOFF) sim $(CONFIG) module --corner tt --samples 0
+	@$(PYTHON) tools/show_run.py build/signoff/kurtau.sim.module/spec/module/tt
+
+corners: rtl
+	@mkdir -p $(RECORDS)
+	$(SIGNOFF) sim $(CONFIG) module --corner tt,ss_cold,ff_hot --samples 0 | tee $(RECORDS)/corners.txt
+
+mc: rtl
+	@mkdir -p $(RECORDS)
+	$(SIGNOFF) sim $(CONFIG) module --corner tt,ss_cold,ff_hot --samples 10 | tee $(RECORDS)/mc.txt
+
+# The typical run misses its firmware rows until the constants exist, so its
+# exit status is left to the generator, which fails on any missing figure.
+nominal: rtl
+	-$(SIGNOFF) sim $(CONFIG) module --corner tt --samples 0
+	$(PYTHON) tools/nominal.py build/signoff/kurtau.sim.module/spec/module/tt kurtau/nominal.py
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+
+test: rtl test-seq
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

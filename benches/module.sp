@@ -1,0 +1,69 @@
+kurtau module testbench: START to VALID with the sequencer in co-simulation
+* ==============================================================================
+* module.sp : whole module at one corner, figures from kurtau.post module
+* ==============================================================================
+.include ../spice/kurtau_analog.spice
+.include kurtau_seq_cosim.spice
+
+* ------------------------------------------------------------------------------
+* Supply and stimuli
+* ------------------------------------------------------------------------------
+* START and the reset come from 50 Ohm sources with 1 ns edges. The 32 MHz
+* clock reaches only the logic, which runs event-driven, so it is an
+* event-driven clock too. An analog clock with real edges would need some
+* 60,000 extra time points in the 72 us run and take ten times as long.
+vsup  sup   0 {vdd}
+rsup  sup   vdd 0.5
+cdec  vdd   0 100p
+vclk  clk_c 0 1
+aclk  clk_c clk clock32
+.model clock32 d_osc(cntl_array=[0 2] freq_array=[32e6 32e6] duty_cycle=0.5
++ init_phase=0 rise_delay=0.1n fall_delay=0.1n)
+vrst  rst_s 0 pwl(0 0 0.2u 0 0.201u {vdd})
+rrst  rst_s rst_n 50
+vst   st_s  0 pwl(0 0 0.5u 0 0.501u {vdd})
+rst   st_s  start 50
+vtst  tst_s 0 0
+rtst  tst_s test 50
+vsh   sh_s  0 0
+rsh   sh_s  shift 50
+
+* ------------------------------------------------------------------------------
+* Module
+* ------------------------------------------------------------------------------
+xlogic vdd 0 clk rst_n start test shift cmp pd sel_mos sel_mim kick clamp
++ valid error overflow sdo cm0 cm1 cm2 cm3 cm4 cm5 cm6 cm7 cm8 cm9
++ cn0 cn1 cn2 cn3 cn4 cn5 cn6 cn7 cn8 cn9 kurtau_logic
+xdut vdd 0 pd sel_mos sel_mim kick clamp cmp kurtau_analog
+
+* ------------------------------------------------------------------------------
+* Reference capacitors for the ac capacitances
+* ------------------------------------------------------------------------------
+* A separate MOS reference and replica, biased as in the core. With mismatch
+* they are other draws than the core's own, and the MOS reference's gate area
+* keeps its own spread below 0.02%.
+* A 10 mV sine at 500 kHz on the output plate, and the current into the held
+* plate, give each ac capacitance from its quadrature part (kurtau.post).
+vam  am 0 dc 0 sin({0.556*vdd} 10m 500k)
+vbm  bm 0 dc {0.556*vdd}
+vcl  cl 0 0
+xrefm am bm 0 cl kurtau_cmos
+var  ar 0 dc 0 sin({0.556*vdd} 10m 500k)
+vbr  br 0 dc {0.556*vdd}
+xrefr br ar 0 kurtau_cmim
+
+.control
+save v(start) v(valid) v(cmp) v(sel_mim) v(xdut.o1) v(xdut.o2) v(xdut.vcm)
++ v(xdut.xcore.xmos1.mid) i(vsup) i(vbm) i(vbr)
++ v(cm0) v(cm1) v(cm2) v(cm3) v(cm4) v(cm5) v(cm6) v(cm7) v(cm8) v(cm9)
++ v(cn0) v(cn1) v(cn2) v(cn3) v(cn4) v(cn5) v(cn6) v(cn7) v(cn8) v(cn9)
+tran 2n 72u 0 5n
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata module.dat v(start) v(valid) v(cmp) v(sel_mim) v(xdut.o1) v(xdut.o2)
++ v(xdut.vcm) v(xdut.xcore.xmos1.mid) i(vsup) i(vbm) i(vbr)
++ v(cm0) v(cm1) v(cm2) v(cm3) v(cm4) v(cm5) v(cm6) v(cm7) v(cm8) v(cm9)
++ v(cn0) v(cn1) v(cn2) v(cn3) v(cn4) v(cn5) v(cn6) v(cn7) v(cn8) v(cn9)
+.endc
+.end

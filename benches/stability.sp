@@ -1,0 +1,117 @@
+kurtau stability testbench: each OTA's own loop with the ring opened
+* ==============================================================================
+* stability.sp : loop gain of every OTA by Tian's method, figures from kurtau.post
+* ==============================================================================
+.include ../spice/kurtau_analog.spice
+
+* ------------------------------------------------------------------------------
+* Opened ring
+* ------------------------------------------------------------------------------
+* One copy of the analog module for each loop. An output port pair (dN, oN)
+* is the OTA's output and the core's node, joined by each instance or split by
+* a probe. The ring is opened at one resistor by tying its input end to vcm.
+* 1 MOhm across each integrating capacitor sets the operating point of the
+* opened ring and loads nothing at the loops' crossover (a few MHz and up).
+.subckt opened vdd sel_mos sel_mim d1 o1 d2 o2 d3 o3 dp park in1 in2 in3 vcm
+xbias vdd 0 0 ib1 ib2 ib3 ib4 ibc ibl kurtau_bias
+xvcm  vdd 0 0 vcm kurtau_vcm
+xint1 vdd 0 0 ib1 vcm vg1  d1 kurtau_ota
+xint2 vdd 0 0 ib2 vcm vg2  d2 kurtau_ota
+xinv  vdd 0 0 ib3 vcm vg3  d3 kurtau_ota
+xpark vdd 0 0 ib4 vcm park dp kurtau_ota
+xcore vdd 0 vcm park sel_mos sel_mim 0 0 0 ibl vg1 o1 vg2 o2 vg3 o3 in1 in2 in3 kurtau_core
+xcmp  vdd 0 0 ibc o2 o3 cmp kurtau_cmp
+xcmpl cmp 0 0 vdd vdd cmp_b sky130_fd_sc_hd__buf_2
+rdc1  o1 vg1 1meg
+rdc2  o2 vg2 1meg
+.ends opened
+
+vsup vdd 0 {vdd}
+vhi  hi  0 {vdd}
+vlo  lo  0 0
+
+* ------------------------------------------------------------------------------
+* Loops under test
+* ------------------------------------------------------------------------------
+* first integrator, MOS and MIM paths, ring opened at its own input resistor
+xi1m vdd hi lo p1m o1m o2a o2a o3a o3a pka pka vca o1m o2a vca opened
+vi1m o1m p1m dc 0 ac 0
+ii1m 0 p1m dc 0 ac 0
+xi1c vdd lo hi p1c o1c o2b o2b o3b o3b pkb pkb vcb o1c o2b vcb opened
+vi1c o1c p1c dc 0 ac 0
+ii1c 0 p1c dc 0 ac 0
+
+* second integrator, both paths
+xi2m vdd hi lo o1d o1d p2m o2m o3d o3d pkd pkd o3d vcd o2m vcd opened
+vi2m o2m p2m dc 0 ac 0
+ii2m 0 p2m dc 0 ac 0
+xi2c vdd lo hi o1e o1e p2c o2c o3e o3e pke pke o3e vce o2c vce opened
+vi2c o2c p2c dc 0 ac 0
+ii2c 0 p2c dc 0 ac 0
+
+* inverter, ring opened at its input resistor
+xinv vdd hi lo o1f o1f o2f o2f p3 o3f pkf pkf o3f o1f vcf vcf opened
+vi3  o3f p3 dc 0 ac 0
+ii3  0 p3 dc 0 ac 0
+
+* park buffer
+xbuf vdd hi lo o1g o1g o2g o2g o3g o3g pb pkg vcg o1g o2g vcg opened
+vib  pkg pb dc 0 ac 0
+iib  0 pb dc 0 ac 0
+
+.control
+* voltage injection
+alter @vi1m[acmag] = 1
+alter @vi1c[acmag] = 1
+alter @vi2m[acmag] = 1
+alter @vi2c[acmag] = 1
+alter @vi3[acmag] = 1
+alter @vib[acmag] = 1
+ac dec 40 10k 2g
+* current injection
+alter @vi1m[acmag] = 0
+alter @vi1c[acmag] = 0
+alter @vi2m[acmag] = 0
+alter @vi2c[acmag] = 0
+alter @vi3[acmag] = 0
+alter @vib[acmag] = 0
+alter @ii1m[acmag] = 1
+alter @ii1c[acmag] = 1
+alter @ii2m[acmag] = 1
+alter @ii2c[acmag] = 1
+alter @ii3[acmag] = 1
+alter @iib[acmag] = 1
+ac dec 40 10k 2g
+* driver-side voltage of the voltage run, probe current of the current run
+let p1m_v1r = re(ac1.v(p1m))
+let p1m_v1i = im(ac1.v(p1m))
+let p1m_i2r = re(i(vi1m))
+let p1m_i2i = im(i(vi1m))
+let p1c_v1r = re(ac1.v(p1c))
+let p1c_v1i = im(ac1.v(p1c))
+let p1c_i2r = re(i(vi1c))
+let p1c_i2i = im(i(vi1c))
+let p2m_v1r = re(ac1.v(p2m))
+let p2m_v1i = im(ac1.v(p2m))
+let p2m_i2r = re(i(vi2m))
+let p2m_i2i = im(i(vi2m))
+let p2c_v1r = re(ac1.v(p2c))
+let p2c_v1i = im(ac1.v(p2c))
+let p2c_i2r = re(i(vi2c))
+let p2c_i2i = im(i(vi2c))
+let p3_v1r = re(ac1.v(p3))
+let p3_v1i = im(ac1.v(p3))
+let p3_i2r = re(i(vi3))
+let p3_i2i = im(i(vi3))
+let pb_v1r = re(ac1.v(pb))
+let pb_v1i = im(ac1.v(pb))
+let pb_i2r = re(i(vib))
+let pb_i2i = im(i(vib))
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata stability.dat p1m_v1r p1m_v1i p1m_i2r p1m_i2i p1c_v1r p1c_v1i p1c_i2r p1c_i2i p2m_v1r p2m_v1i
++ p2m_i2r p2m_i2i p2c_v1r p2c_v1i p2c_i2r p2c_i2i p3_v1r p3_v1i p3_i2r p3_i2i pb_v1r pb_v1i pb_i2r
++ pb_i2i
+.endc
+.end

@@ -1,0 +1,74 @@
+.. ==============================================================================
+.. design_notes.rst : design failures met on the way, with cause and fix
+.. ==============================================================================
+
+Design notes
+============
+
+Each note gives a failure that a simulation showed, its cause and the fix.
+Figures are from the schematic at the typical corner unless a note says
+otherwise.
+
+1. Co-simulation dead after an operating point
+----------------------------------------------
+
+The module testbench first ran an ac analysis of the reference capacitors and
+then the transient. The sequencer never left reset, and ngspice reported
+"This VVP simulation has already run and can not be reused". Every analysis
+starts the d_cosim instance, and Icarus can run only once per load. The ac
+analysis was dropped. Each ac capacitance is now taken in the same transient,
+from the quadrature part of the current that a 10 mV, 500 kHz sine drives
+through a separate reference (``kurtau.measure.capacitance``).
+
+2. Module run of 14 minutes
+---------------------------
+
+The first 72 us module run took 14 minutes of one core, against a budget of
+2 minutes. The 32 MHz clock came from a pulse source through a kit buffer,
+and each of its 4,600 edges cost the analog solver some fifteen time points.
+The clock drives only the sequencer, which runs event-driven, so it is now an
+event-driven clock (``d_osc``). The run takes 55 s, and the analog inputs of
+the module still come through kit buffers with real edges.
+
+3. Integrators railed during warm-up
+------------------------------------
+
+While clamp is high, each MOS reference couples only to ground, so the
+selected integrator has no feedback capacitor. Its output sat at the rail for
+5 us, and the step to vcm at clamp release pulled the reference's middle node
+to -0.34 V, which then settled through 1.3 MOhm for 20 us. The middle node
+read -250 mV at the start of the MOS count. A transmission gate now closes
+each integrator to a follower while clamp is high, so o1 and o2 wait at vcm.
+The middle node now reads within a few mV of vss over the first counted
+cycle.
+
+4. Amplitude set by an I R offset
+---------------------------------
+
+The first limiter biased its devices 150 mV below a replica drop by 2 uA
+across a resistor, and let the replica stand at vcm. The amplitude was
+157 mV at tt, 200 mV at ss_cold and 87 mV at ff_hot. The offset followed
+1/(mu R) of the bias cell, and the limiter devices, whose sources dip below
+vcm, saw less body bias than the replica. The replica now stands on a tap 9%
+below park, so at the knee a limiter device has the replica's own body bias,
+and the tap is a resistor ratio of vcm. The amplitude is now 166, 152 and
+145 mV at tt, ss_cold and ff_hot.
+
+5. Amplitude differed between the paths
+---------------------------------------
+
+With the replica's bank switch (232 Ohm) on the MIM path alone, the MIM
+count ran at 11% less amplitude than the MOS count, because the switch's
+phase lead lowers the ring's growth on that path. A copy of the switch now
+sits in series with each MOS reference. The feedback capacitor of the
+inverter is also 0.14 pF larger than its input capacitor, for 0.04 rad of lag
+at 500 kHz, so the ring's growth is large against the terms that differ
+between paths.
+
+6. Inverter loop at 35 degrees
+------------------------------
+
+With 100 kOhm in and 100 kOhm of feedback, the capacitance on vg3 puts a pole
+near 6 MHz in the inverter's feedback factor, and its loop had 32 to 43
+degrees of margin. MIM capacitors across both resistor strings lift the
+feedback factor, and the loop now has 95 degrees.

@@ -1,0 +1,29 @@
+# ==============================================================================
+# Makefile.inc : build and test rules for the sequencer RTL
+# ==============================================================================
+
+IVERILOG ?= iverilog
+VVP      ?= vvp
+
+SEQ_RTL := rtl/kurtau_seq.sv
+
+# ------------------------------------------------------------------------------
+# Co-simulation image for ngspice d_cosim (ivlng)
+# ------------------------------------------------------------------------------
+
+# The path stays lower case, because ngspice lowers the case of sim_args.
+build/rtl/kurtau_seq_cosim.vvp: rtl/kurtau_seq_cosim.sv $(SEQ_RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -s kurtau_seq_cosim -o $@ $^
+
+# ------------------------------------------------------------------------------
+# Self-checking testbench
+# ------------------------------------------------------------------------------
+
+build/rtl/kurtau_seq_tb.vvp: tests/logic/kurtau_seq_tb.sv $(SEQ_RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -s kurtau_seq_tb -o $@ $^
+
+.PHONY: test-seq
+test-seq: build/rtl/kurtau_seq_tb.vvp
+	$(VVP) -n $<

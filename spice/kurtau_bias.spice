@@ -1,0 +1,68 @@
+* ==============================================================================
+* kurtau_bias.spice : beta-multiplier bias with start-up and power-down
+* ==============================================================================
+
+.subckt kurtau_bias vdd vss pd ibias_int1 ibias_int2 ibias_inv ibias_buf ibias_cmp ibias_lim
+
+* ------------------------------------------------------------------------------
+* Power-down inverter
+* ------------------------------------------------------------------------------
+xpdp  pdb  pd   vdd  vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.5  nf=1 as=0.29  ad=0.29  ps=2.58  pd=2.58
+xpdn  pdb  pd   vss  vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.5  nf=1 as=0.145 ad=0.145 ps=1.58  pd=1.58
+
+* ------------------------------------------------------------------------------
+* Supply header
+* ------------------------------------------------------------------------------
+* Every pmos source sits on vddi behind one regular-Vt switch, because the lvt
+* mirrors leak tens of nA at ff_hot in power-down. The drop (about 20 mV) is
+* common to core and outputs, so the ratios hold.
+xhdr  vddi pd   vdd  vdd  sky130_fd_pr__pfet_01v8     w=20   l=0.5  nf=1 as=5.8   ad=5.8   ps=40.58 pd=40.58
+
+* ------------------------------------------------------------------------------
+* Beta-multiplier core
+* ------------------------------------------------------------------------------
+* pmos unit 2/4 lvt at 1 uA; long so the outputs hold over 1.62 to 1.98 V
+xmpd  pg   pg   vddi vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=4    nf=1 as=0.58  ad=0.58  ps=4.58  pd=4.58  m=5
+xmpm  ng   pg   vddi vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=4    nf=1 as=0.58  ad=0.58  ps=4.58  pd=4.58  m=5
+* K = 4; Rs (about 18 kOhm) sets 5 uA a branch at tt
+xmn1  ng   ng   vss  vss  sky130_fd_pr__nfet_01v8     w=2    l=2    nf=1 as=0.58  ad=0.58  ps=4.58  pd=4.58
+xmn2  pg   ng   src  vss  sky130_fd_pr__nfet_01v8     w=2    l=2    nf=1 as=0.58  ad=0.58  ps=4.58  pd=4.58  m=4
+xrs   src  vss  vss  sky130_fd_pr__res_high_po        w=0.69 l=38
+
+* ------------------------------------------------------------------------------
+* Start-up
+* ------------------------------------------------------------------------------
+* st is pulled up by a weak long pfet while ng is low; xsu3 then pulls pg down
+* and feeds ng until the core conducts and xsu2 takes st back to vss
+xsu1  st   pd   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=20   nf=1 as=0.122 ad=0.122 ps=1.42  pd=1.42
+xsu2  st   ng   vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=1    nf=1 as=0.29  ad=0.29  ps=2.58  pd=2.58
+xsu3  pg   st   ng   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1    nf=1 as=0.122 ad=0.122 ps=1.42  pd=1.42
+
+* ------------------------------------------------------------------------------
+* Output mirrors
+* ------------------------------------------------------------------------------
+* 10, 10, 5, 5, 5 and 2 uA at tt
+xoi1  ibias_int1 pg vddi vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=10
+xoi2  ibias_int2 pg vddi vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=10
+xoin  ibias_inv  pg vddi vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=5
+xobf  ibias_buf  pg vddi vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=5
+xocp  ibias_cmp  pg vddi vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=5
+xolm  ibias_lim  pg vddi vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=2
+
+* ------------------------------------------------------------------------------
+* Power-down clamps
+* ------------------------------------------------------------------------------
+* the outputs are left to the receivers, which pull their diodes to vss
+xof1  pg   pdb  vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.5  l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58  pd=1.58
+xof2  ng   pd   vss  vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58  pd=1.58
+xof3  st   pd   vss  vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58  pd=1.58
+xof4  vddi pd   vss  vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.5  nf=1 as=0.145 ad=0.145 ps=1.58  pd=1.58
+
+* ------------------------------------------------------------------------------
+* Wire load estimates
+* ------------------------------------------------------------------------------
+cw1   pg   vss  20f
+cw2   ng   vss  10f
+cw3   vddi vss  20f
+
+.ends kurtau_bias

@@ -1,0 +1,350 @@
+// ==============================================================================
+// kurtau_seq_tb.sv : self-checking testbench of the sequencer
+// ==============================================================================
+
+`timescale 1ns / 1ps
+
+module kurtau_seq_tb;
+
+    localparam real CLOCK_NS = 31.25;
+    localparam int  WARM     = 512;
+    localparam int  CLAMP    = 160;
+    localparam int  KICK     = 192;
+    localparam int  WATCHDOG = 2880;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       start = 1'b0;
+    logic       test = 1'b0;
+    logic       shift = 1'b0;
+    logic       cmp = 1'b0;
+    logic       pd, sel_mos, sel_mim, kick, clamp, valid, error, overflow, sdo;
+    logic [9:0] count_mos, count_mim;
+
+    kurtau_seq dut (.*);
+
+    always #(CLOCK_NS / 2) clk = ~clk;
+
+    // ------------------------------------------------------------------------
+    // Checks and counters
+    // ------------------------------------------------------------------------
+
+    int passed = 0;
+    int failed = 0;
+    int unknown_outputs = 0;
+    bit reset_seen = 1'b0;
+
+    task automatic check(input bit condition, input string what);
+        if (condition) begin
+            passed++;
+            $display("PASS  %s", what);
+        end else begin
+            failed++;
+            $display("FAIL  %s", what);
+        end
+    endtask
+
+    function automatic bit near(input real value, input real target, input real tolerance);
+        return (value >= target - tolerance) && (value <= target + tolerance);
+    endfunction
+
+    wire [28:0] outputs = {pd, sel_mos, sel_mim, kick, clamp, valid, error,
+                           overflow, sdo, count_mos, count_mim};
+
+    // Sampled on the falling edge, away from the registers' updates.
+    always @(negedge clk)
+        if (reset_seen && $isunknown(outputs)) unknown_outputs++;
+
+    // ------------------------------------------------------------------------
+    // Comparator model
+    // ------------------------------------------------------------------------
+
+    // The period follows the selected path, as the real oscillator does.
+    real period_mos = 2000.0;
+    real period_mim = 2000.0;
+    real phase      = 300.0;
+    bit  running    = 1'b0;
+    real rises[$];
+
+    initial begin
+        forever begin
+            wait (running);
+            #(phase);
+            while (running) begin
+                cmp = 1'b1;
+                rises.push_back($realtime);
+                #((sel_mim ? period_mim : period_mos) / 2.0);
+                cmp = 1'b0;
+                #((sel_mim ? period_mim : period_mos) / 2.0);
+            end
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Output event times
+    // ------------------------------------------------------------------------
+
+    real t_start, t_pd_fall, t_clamp_fall, t_kick_fall, t_switch, t_valid, t_error;
+
+    always @(negedge pd)      t_pd_fall    = $realtime;
+    always @(negedge clamp)   t_clamp_fall = $realtime;
+    always @(negedge kick)    t_kick_fall  = $realtime;
+    always @(posedge sel_mim) t_switch     = $realtime;
+    always @(posedge valid)   t_valid      = $realtime;
+    always @(posedge error)   t_error      = $realtime;
+
+    task automatic clear_times;
+        t_pd_fall    = -1.0;
+        t_clamp_fall = -1.0;
+        t_kick_fall  = -1.0;
+        t_switch     = -1.0;
+        t_valid      = -1.0;
+        t_error      = -1.0;
+    endtask
+
+    task automatic pulse_start;
+        start = 1'b1;
+        #(200.0);
+        start = 1'b0;
+    endtask
+
+    // Start a measurement and wait for its end.
+    task automatic run;
+        clear_times();
+        t_start = $realtime;
+        fork
+            pulse_start();
+        join_none
+        wait (!pd);
+        wait (valid || error);
+    endtask
+
+    // Restart the comparator at a known phase.
+    task automatic oscillate(input real mos_ns, input real mim_ns, input real phase_ns);
+        running = 1'b0;
+        #(period_mos + period_mim);
+        period_mos = mos_ns;
+        period_mim = mim_ns;
+        phase      = phase_ns;
+        rises.delete();
+        running    = 1'b1;
+    endtask
+
+    // The arming edge is the first comparator rise that reaches the counter
+    // after the warm-up, through two synchroniser flops and the edge detector.
+    function automatic int arming_index(input real k0);
+        for (int i = 0; i < rises.size(); i++)
+            if (rises[i] > k0 + (WARM - 2) * CLOCK_NS) return i;
+        return -1;
+    endfunction
+
+    task automatic check_idle_outputs(input string when);
+        check(pd && kick && clamp && sel_mos && !sel_mim && !sdo,
+              {"idle outputs (pd kick clamp sel_mos high, sel_mim sdo low) ", when});
+    endtask
+
+    // ------------------------------------------------------------------------
+    // One full measurement
+    // ------------------------------------------------------------------------
+
+    task automatic measure(input real mos_ns, input real mim_ns, input string name);
+        int  arm;
+        real mos_expected, mim_expected, latency;
+
+        run();
+        #(2000.0);
+
+        arm = arming_index(t_pd_fall);
+        mos_expected = 8.0 * mos_ns / CLOCK_NS;
+        mim_expected = 8.0 * mim_ns / CLOCK_NS;
+
+        check(valid && !error, $sformatf("%s: VALID without ERROR", name));
+        check(near(count_mos, mos_expected, 1.0),
+              $sformatf("%s: count_mos %0d against %.1f +-1", name, count_mos, mos_expected));
+        check(near(count_mim, mim_expected, 1.0),
+              $sformatf("%s: count_mim %0d against %.1f +-1", name, count_mim, mim_expected));
+        check(!overflow, $sformatf("%s: no OVERFLOW", name));
+
+        check(near(t_pd_fall - t_start, 2.5 * CLOCK_NS, 0.5 * CLOCK_NS),
+              $sformatf("%s: pd falls %.1f ns after START", name, t_pd_fall - t_start));
+        check(near(t_clamp_fall - t_pd_fall, CLAMP * CLOCK_NS, 0.01),
+              $sformatf("%s: clamp falls %.3f us after pd", name, (t_clamp_fall - t_pd_fall) / 1000.0));
+        check(near(t_kick_fall - t_pd_fall, KICK * CLOCK_NS, 0.01),
+              $sformatf("%s: kick falls %.3f us after pd", name, (t_kick_fall - t_pd_fall) / 1000.0));
+
+        if (arm < 0 || rises.size() < arm + 19) begin
+            check(1'b0, $sformatf("%s: comparator edges logged (%0d)", name, rises.size()));
+        end else begin
+            latency = t_switch - rises[arm + 8];
+            check(latency > 2.0 * CLOCK_NS && latency <= 3.0 * CLOCK_NS,
+                  $sformatf("%s: sel_mos/sel_mim switch %.1f ns after the 8th MOS edge", name, latency));
+            latency = t_valid - rises[arm + 18];
+            check(latency > 2.0 * CLOCK_NS && latency <= 3.0 * CLOCK_NS,
+                  $sformatf("%s: VALID %.1f ns after the 10th edge from the switch (2 discarded)", name, latency));
+        end
+        check(t_valid - t_start < 70000.0,
+              $sformatf("%s: t_valid %.3f us after START, under 70 us", name, (t_valid - t_start) / 1000.0));
+        check_idle_outputs($sformatf("after VALID in %s", name));
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Sequence of tests
+    // ------------------------------------------------------------------------
+
+    initial begin
+        real hold_mos, hold_mim;
+        bit  held;
+
+        // Reset
+        #(100.0);
+        check(!$isunknown(outputs), "no output X or Z during reset");
+        check_idle_outputs("during reset");
+        check(!valid && !error && !overflow && count_mos == 0 && count_mim == 0,
+              "status and counts cleared during reset");
+        #(17.0);
+        rst_n = 1'b1;
+        reset_seen = 1'b1;
+        #(500.0);
+        check(!$isunknown(outputs), "no output X or Z after reset");
+        check_idle_outputs("after reset");
+
+        // Typical period
+        oscillate(2000.0, 2000.0, 300.0);
+        #(1000.0);
+        measure(2000.0, 2000.0, "2.0 us");
+
+        // Status held until the next START
+        hold_mos = count_mos;
+        hold_mim = count_mim;
+        #(20000.0);
+        check(valid && count_mos == hold_mos && count_mim == hold_mim && pd,
+              "VALID and counts held 20 us after the measurement");
+
+        // Second START with a slower MIM path, and START ignored meanwhile
+        oscillate(2000.0, 2200.0, 410.0);
+        #(5000.0);
+        fork
+            begin
+                #(500.0);
+                check(!valid && count_mos == 0 && count_mim == 0,
+                      "second START clears VALID and the counts");
+                #(29000.0);
+                pulse_start();
+                check(!pd, "START during the MOS count is ignored");
+                #(18000.0);
+                pulse_start();
+                check(!pd && sel_mim, "START during the MIM count is ignored");
+            end
+        join_none
+        measure(2000.0, 2200.0, "2.0/2.2 us");
+
+        // Slow corner periods
+        oscillate(2270.0, 2630.0, 500.0);
+        #(3000.0);
+        measure(2270.0, 2630.0, "2.27/2.63 us");
+
+        // Fast corner periods
+        oscillate(1760.0, 1510.0, 700.0);
+        #(3000.0);
+        measure(1760.0, 1510.0, "1.76/1.51 us");
+
+        // Saturated MIM count, still valid
+        oscillate(2000.0, 4500.0, 900.0);
+        #(3000.0);
+        run();
+        #(1000.0);
+        check(valid && !error && overflow && count_mim == 1023 && near(count_mos, 512.0, 1.0),
+              $sformatf("4.5 us MIM: VALID, OVERFLOW, count_mim %0d saturated, count_mos %0d",
+                        count_mim, count_mos));
+
+        // Saturated MOS count, then the watchdog
+        oscillate(5500.0, 5500.0, 1100.0);
+        #(3000.0);
+        fork
+            begin
+                #(5000.0);
+                check(!overflow && !valid && !error, "START clears OVERFLOW and VALID");
+            end
+        join_none
+        run();
+        #(1000.0);
+        check(overflow && count_mos == 1023,
+              $sformatf("5.5 us: OVERFLOW set, count_mos %0d saturated at 1023", count_mos));
+        check(error && !valid,
+              "5.5 us: the watchdog ends the run with ERROR, VALID low");
+        check(near(t_error - t_pd_fall, WATCHDOG * CLOCK_NS, 0.01),
+              $sformatf("5.5 us: ERROR %.3f us after pd", (t_error - t_pd_fall) / 1000.0));
+        check_idle_outputs("after ERROR");
+
+        // Dead oscillator, low and high
+        for (int level = 0; level < 2; level++) begin
+            running = 1'b0;
+            #(12000.0);
+            cmp = level[0];
+            clear_times();
+            t_start = $realtime;
+            fork
+                pulse_start();
+            join_none
+            #(80000.0);
+            check(!error && !valid && !pd,
+                  $sformatf("dead oscillator at %0d: still measuring at 80 us", level));
+            #(11000.0);
+            check(error && !valid && count_mos == 0 && count_mim == 0,
+                  $sformatf("dead oscillator at %0d: ERROR, VALID low, counts 0", level));
+            check(near(t_error - t_start, 90000.0, 3.0 * CLOCK_NS),
+                  $sformatf("dead oscillator at %0d: ERROR %.3f us after START",
+                            level, (t_error - t_start) / 1000.0));
+            check_idle_outputs($sformatf("after the watchdog, cmp at %0d", level));
+        end
+        cmp = 1'b0;
+
+        // A START held high across the end starts nothing
+        oscillate(2000.0, 2000.0, 300.0);
+        #(3000.0);
+        clear_times();
+        t_start = $realtime;
+        start = 1'b1;
+        wait (!pd);
+        wait (valid || error);
+        #(3000.0);
+        held = valid && pd;
+        #(20000.0);
+        start = 1'b0;
+        check(held && valid && pd, "START held high across VALID starts no second run");
+
+        // Reset in the middle of a measurement
+        #(3000.0);
+        pulse_start();
+        #(30000.0);
+        rst_n = 1'b0;
+        #(1.0);
+        check(!$isunknown(outputs), "no output X or Z on reset during a measurement");
+        check_idle_outputs("on reset during a measurement");
+        check(!valid && !error && !overflow && count_mos == 0 && count_mim == 0,
+              "status and counts cleared on reset during a measurement");
+        #(100.0);
+        rst_n = 1'b1;
+        #(3000.0);
+        measure(2000.0, 2000.0, "after reset");
+
+        running = 1'b0;
+        check(unknown_outputs == 0,
+              $sformatf("no output X or Z in any cycle after the first reset (%0d cycles)", unknown_outputs));
+
+        $display("failures = %0d", failed);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $display("%0d passed, %0d failed", passed, failed);
+        if (failed == 0) $finish;
+        else $finish_and_return(1);
+    end
+
+    // Stop a hung run.
+    initial begin
+        #(2_000_000.0);
+        $display("FAIL  testbench timed out");
+        $display("%0d passed, %0d failed", passed, failed + 1);
+        $finish_and_return(1);
+    end
+
+endmodule

@@ -1,0 +1,156 @@
+# ==============================================================================
+# test_post.py : module figures from made-up waveforms with known answers
+# ==============================================================================
+import math
+
+import numpy as np
+import pytest
+
+from kurtau import measure, post
+
+VDD = 1.8
+NOMINALS = {"mos": 512.0, "mim": 512.0, "c_mos": 3.3, "c_rep": 3.3}
+
+
+def waveforms(mos_period, mim_period, capacitances=(3.3, 3.3), discarded=2, valid=True, amplitudes=(0.15, 0.16)):
+    """A module run as the sequencer and the oscillator would leave it."""
+    time = np.arange(0, 72e-6, 5e-9)
+    first = 16.6e-6
+    mos_edges = first + mos_period * np.arange(9)
+    mim_edges = mos_edges[-1] + mim_period * np.arange(1, 9 + discarded)
+    edges = np.concatenate((mos_edges, mim_edges))
+    switched, done = mos_edges[-1] + 100e-9, mim_edges[-1] + 100e-9
+
+    def step(moment):
+        return np.where(time >= moment, VDD, 0.0)
+
+    # comparator high for the first half of each period
+    cmp = np.zeros_like(time)
+    periods = np.diff(np.concatenate((edges, [edges[-1] + mim_period])))
+    for edge, period in zip(edges, periods):
+        cmp[(time >= edge) & (time < edge + period / 2)] = VDD
+    phase = np.interp(time, edges, np.arange(edges.size), left=0, right=edges.size)
+    output = 1.0 + np.where(time < switched, amplitudes[0], amplitudes[1]) * np.sin(2 * np.pi * phase)
+    count_mos, count_mim = round(8 * mos_period * 32e6), round(8 * mim_period * 32e6)
+    omega = 2 * np.pi * 500e3
+    probes = {f"i(vb{probe})": 10e-3 * omega * farads * 1e-12 * np.cos(omega * time)
+              for probe, farads in (("m", capacitances[0]), ("r", capacitances[1]))}
+    columns = {"time": time, "v(start)": step(0.5e-6), "v(valid)": step(done) if valid else 0 * time,
+               "v(cmp)": cmp, "v(sel_mim)": step(switched) * (time < done), "v(xdut.o2)": output,
+               "v(xdut.xcore.xmos1.mid)": 0.012 + 0 * time, "i(vsup)": -500e-6 + 0 * time} | probes
+    for bit in range(10):
+        columns[f"v(cm{bit})"] = step(done) * ((count_mos >> bit) & 1)
+        columns[f"v(cn{bit})"] = step(done) * ((count_mim >> bit) & 1)
+    return columns
+
+
+def test_typical_run():
+    figures = post.module_figures(waveforms(2.0e-6, 2.0e-6), VDD, NOMINALS)
+    assert (figures["count_mos"], figures["count_mim"]) == (512, 512)
+    assert figures["lambda"] == pytest.approx(1.0)
+    assert figures["code"] == 64
+    assert figures["track_err_pct"] == pytest.approx(0.0)
+    assert figures["t_valid_us"] == pytest.approx(16.6 + 16 + 20 + 0.1 - 0.5, abs=0.01)
+    assert figures["idd_meas_ua"] == pytest.approx(500, rel=1e-6)
+    assert figures["amp_mos_mv"] == pytest.approx(150, rel=5e-3)
+    assert figures["amp_mim_mv"] == pytest.approx(160, rel=5e-3)
+    assert figures["mid_mv"] == pytest.approx(12)
+    assert figures["cycles_mos"] == pytest.approx(512, abs=1e-3)
+
+
+def test_slow_replica():
+    figures = post.module_figures(waveforms(2.0e-6, 2.2e-6, (3.3, 3.63)), VDD, NOMINALS)
+    assert figures["c_rep_pf"] == pytest.approx(3.63, rel=1e-4)
+    assert figures["c_mos_pf"] == pytest.approx(3.3, rel=1e-4)
+    assert (figures["count_mos"], figures["count_mim"]) == (512, 563)
+    assert figures["count_ratio"] == pytest.approx(512 / 563)
+    assert figures["lambda"] == pytest.approx(512 / 563)
+    assert figures["code"] == 58
+    assert figures["track_err_pct"] == pytest.approx(100 * (58 / 64 * 1.1 - 1))
+    assert figures["abs_err_pct"] == pytest.approx(100 * (58 / 64 * 1.1 - 1))
+    assert figures["lambda_err_pct"] == pytest.approx(100 * (512 / 563 * 1.1 - 1))
+
+
+def test_slow_reference():
+    figures = post.module_figures(waveforms(2.2e-6, 2.0e-6, (3.63, 3.3)), VDD, NOMINALS)
+    assert (figures["count_mos"], figures["count_mim"]) == (563, 512)
+    assert figures["code"] == 70
+    assert figures["track_err_pct"] == pytest.approx(100 * (70 / 64 / 1.1 - 1))
+    assert figures["abs_err_pct"] == pytest.approx(100 * (70 / 64 - 1))
+
+
+def test_no_valid_gives_no_figures():
+    figures = post.module_figures(waveforms(2e-6, 2e-6, valid=False), VDD, NOMINALS)
+    assert math.isnan(figures["t_valid_us"]) and math.isnan(figures["count_ratio"])
+
+
+def test_no_nominals_gives_counts_only():
+    figures = post.module_figures(waveforms(2e-6, 2e-6), VDD, dict.fromkeys(NOMINALS))
+    assert figures["count_mos"] == 512 and math.isnan(figures["lambda"])
+
+
+def test_wrong_number_of_discarded_cycles_fails():
+    with pytest.raises(measure.MeasureError):
+        post.module_figures(waveforms(2e-6, 2e-6, discarded=1), VDD, NOMINALS)
+
+
+def test_missing_probe_current_fails():
+    columns = waveforms(2e-6, 2e-6)
+    del columns["i(vbr)"]
+    with pytest.raises(measure.MeasureError):
+        post.module_figures(columns, VDD, NOMINALS)
+
+
+def test_probe_current_of_the_wrong_sign_fails():
+    with pytest.raises(measure.MeasureError):
+        post.module_figures(waveforms(2e-6, 2e-6, (3.3, -3.3)), VDD, NOMINALS)
+
+
+def test_missing_column_fails():
+    columns = waveforms(2e-6, 2e-6)
+    del columns["v(cmp)"]
+    with pytest.raises(measure.MeasureError):
+        post.module_figures(columns, VDD, NOMINALS)
+
+
+# Start-up figures
+
+def startup_waveforms(tau_bias=1e-6, tau_amplitude=2e-6, start=0.8):
+    time = np.arange(0, 31e-6, 5e-9)
+    release = 1e-6
+    after = np.maximum(time - release, 0)
+    pd = np.where(time < release, VDD, 0.0)
+    current = 10e-6 * (1 - np.exp(-after / tau_bias))
+    amplitude = 0.15 * (1 - (1 - start) * np.exp(-after / tau_amplitude))
+    output = 1.0 + amplitude * np.sin(2 * np.pi * 500e3 * after)
+    return {"time": time, "v(pd)": pd, "v(xdut.o2)": output, "@m.probe[id]": current}
+
+
+def test_startup_figures_known_answers():
+    figures = post.startup_figures(startup_waveforms(), VDD, "@m.probe[id]")
+    assert figures["bias_settle_us"] == pytest.approx(math.log(20), rel=5e-3)
+    assert figures["amp_final_mv"] == pytest.approx(150, rel=2e-3)
+    # 12 us after release the envelope is 0.15 (1 - 0.2 exp(-6)), read over the next cycle
+    assert figures["amp_err_pct"] == pytest.approx(-100 * 0.2 * math.exp(-6.25), abs=0.05)
+
+
+def test_startup_slow_amplitude_is_negative_and_fast_bias_is_short():
+    figures = post.startup_figures(startup_waveforms(tau_bias=0.2e-6, tau_amplitude=8e-6, start=0.3), VDD, "@m.probe[id]")
+    assert figures["bias_settle_us"] == pytest.approx(0.2 * math.log(20), rel=2e-2)
+    assert figures["amp_err_pct"] < -10
+
+
+def test_startup_without_release_fails():
+    columns = startup_waveforms()
+    columns["v(pd)"] = 0 * columns["v(pd)"]
+    with pytest.raises(measure.MeasureError):
+        post.startup_figures(columns, VDD, "@m.probe[id]")
+
+
+def test_startup_with_pd_low_counts_from_the_ramp():
+    columns = startup_waveforms()
+    columns["v(pd)"] = 0 * columns["v(pd)"]
+    figures = post.startup_figures(columns, VDD, "@m.probe[id]", ramp=1e-6)
+    assert figures["bias_settle_us"] == pytest.approx(math.log(20), rel=5e-3)
+    with pytest.raises(measure.MeasureError):
+        post.startup_figures(startup_waveforms(), VDD, "@m.probe[id]", ramp=1e-6)

@@ -1,0 +1,90 @@
+# kurtau
+
+kurtau is an on-chip RC time-constant benchmark for a wearable ECG patch chip
+on SKY130. It measures the chip's cap_mim_m3_1 capacitors against a MOS
+gate-capacitor reference, with no external resistor, and returns the code of
+the 7-bit MIM bank that sets the front end's anti-alias corner. A quadrature
+RC oscillator near 500 kHz runs 8 cycles with the MOS reference as its
+integrating capacitors and then 8 with a code-64 replica of the bank, while a
+counter counts a 32 MHz clock. One set of resistors and amplifiers serves both
+counts, so they cancel in the ratio (Lee, On-chip Benchmarking and Calibration
+without External References, Section 3.3). Firmware then forms
+
+    lambda = (mim_nom / mim) (mos / mos_nom)        M = round(lambda N)
+
+where N is the bank code that the front end wants at the typical corner.
+
+```
+ START CLK TEST SHIFT                                    COUNT_MOS COUNT_MIM
+   |    |    |    |                                   VALID ERROR OVERFLOW SDO
+ +-v----v----v----v-----------------------------------------------^--------+
+ | kurtau_seq (SystemVerilog)  pd sel_mos sel_mim kick clamp  <- cmp        |
+ +---------------------------+-------------------------------------^-------+
+                             |  kit std-cell buffers                |
+ +-------------+ ibias +-----v----------------------------+  +-----+------+
+ | kurtau_bias |------>| 3 x kurtau_ota + kurtau_core     |->| kurtau_cmp |
+ | kurtau_vcm  |--vcm->| int1 -> int2 -> inverter -> int1 |  +------------+
+ | park buffer |-park->| MOS pair or code-64 MIM replica  |
+ | (kurtau_ota)|       +----------------------------------+
+ +-------------+
+```
+
+## 1 Results
+
+The table below is the specification table of `signoff run signoff/kurtau.toml`
+(the run that CI makes), from the schematic with estimated wire loads, at the
+corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot
+(1.98 V, 70 C, low R and C), with 10 fixed-seed mismatch samples at each
+corner where a row asks for them. No layout is drawn yet, so no figure is
+from an extracted netlist. Rows that are not measured stand in
+`signoff/pending` with their reason.
+
+RESULTS_TABLE
+
+## 2 Set-up
+
+On a fresh machine of this kind, with ngspice, Icarus Verilog, the SKY130 kit
+under `$PDK_ROOT` and signoff installed, two commands do all set-up. The first
+installs the Python packages and runs the module at the typical corner, and
+prints both counts, lambda and the code. The second runs every test.
+
+    python3 -m pip install -r requirements.txt && make typ
+    make test
+
+## 3 Tools
+
+| Tool | Use |
+|---|---|
+| ngspice 45 with d_cosim | every testbench; the sequencer runs in Icarus through d_cosim |
+| Icarus Verilog 13 | the sequencer image for d_cosim and its self-checking testbench |
+| SKY130 kit (sky130A, sky130_fd_pr, sky130_fd_sc_hd) under `$PDK_ROOT` | device models and the kit's standard-cell buffers |
+| Python 3.11 with NumPy and pytest | firmware arithmetic, waveform measurements, tests |
+| signoff | the project's sign-off command (`signoff help`) |
+
+signoff judges every row of the specification over the corners and mismatch.
+Its last line is the verdict, and only SIGNOFF PASS is signed off. While parts
+of the specification are still to be built, the run ends SIGNOFF OPEN, and
+`signoff/pending` lists what is not met.
+
+## 4 Targets
+
+| Target | What it does |
+|---|---|
+| `make typ` | module testbench at tt: counts, lambda, code |
+| `make corners` | module testbench at the three corners, recorded in `doc/records/corners.txt` |
+| `make mc` | the same with 10 mismatch samples at each corner, recorded in `doc/records/mc.txt` |
+| `make nominal` | writes the firmware constants `kurtau/nominal.py` from the typical run |
+| `make test` | the sequencer's Icarus testbench and the Python tests |
+| `make signoff` | `signoff run signoff/kurtau.toml` |
+
+## 5 Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one hand-written subcircuit a block, and the module netlist `kurtau_analog.spice` |
+| `rtl/` | the sequencer `kurtau_seq.sv` and its d_cosim wrapper |
+| `benches/` | ngspice testbenches (module, stability, startup, powerdown) |
+| `kurtau/` | firmware arithmetic, waveform measurements, nominal constants |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | Python tests, the Icarus testbench, and test inputs in `tests/cases/` |
+| `doc/` | design review, design notes and recorded runs |
