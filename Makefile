@@ -25,13 +25,16 @@ typ: rtl
 	$(SIGNOFF) sim $(CONFIG) module --corner tt --samples 0
 	@$(PYTHON) tools/show_run.py build/signoff/kurtau.sim.module/spec/module/tt
 
+CORNERS_RUN := $(SIGNOFF) sim $(CONFIG) module --corner tt,ss_cold,ff_hot --samples 0
+MC_RUN      := $(SIGNOFF) sim $(CONFIG) module --corner tt,ss_cold,ff_hot --samples 10
+
 corners: rtl
 	@mkdir -p $(RECORDS)
-	$(SIGNOFF) sim $(CONFIG) module --corner tt,ss_cold,ff_hot --samples 0 | tee $(RECORDS)/corners.txt
+	{ echo "make corners ($(CORNERS_RUN))"; echo; $(CORNERS_RUN); } | tee $(RECORDS)/corners.txt
 
 mc: rtl
 	@mkdir -p $(RECORDS)
-	$(SIGNOFF) sim $(CONFIG) module --corner tt,ss_cold,ff_hot --samples 10 | tee $(RECORDS)/mc.txt
+	{ echo "make mc ($(MC_RUN))"; echo; $(MC_RUN); } | tee $(RECORDS)/mc.txt
 
 # The typical run misses its firmware rows until the constants exist, so its
 # exit status is left to the generator, which fails on any missing figure.

@@ -51,8 +51,8 @@ across a resistor, and let the replica stand at vcm. The amplitude was
 1/(mu R) of the bias cell, and the limiter devices, whose sources dip below
 vcm, saw less body bias than the replica. The replica now stands on a tap 9%
 below park, so at the knee a limiter device has the replica's own body bias,
-and the tap is a resistor ratio of vcm. The amplitude is now 166, 152 and
-145 mV at tt, ss_cold and ff_hot.
+and the tap is a resistor ratio of vcm. The amplitude at the start of the MOS
+count is now 162, 139 and 155 mV at tt, ss_cold and ff_hot.
 
 5. Amplitude differed between the paths
 ---------------------------------------
@@ -72,3 +72,18 @@ With 100 kOhm in and 100 kOhm of feedback, the capacitance on vg3 puts a pole
 near 6 MHz in the inverter's feedback factor, and its loop had 32 to 43
 degrees of margin. MIM capacitors across both resistor strings lift the
 feedback factor, and the loop now has 95 degrees.
+
+7. Amplitude spread under mismatch
+----------------------------------
+
+Ten mismatch samples at each corner put the amplitude at the start of the
+MIM count between 101 and 172 mV, against the plan's 120 to 180 mV. The
+samples with the lowest supply current had the highest amplitude, which
+pointed at the bias cell. Its beta-multiplier core was built from 2/2 um
+nfets and from copies made with m, which share one mismatch draw. The core
+current moves by about 2 dVth / (Vgs1 - Vgs2), so it spread by some 7% (one
+sigma), and with it the limiter's knee current and the OTAs' bandwidth,
+which both move the amplitude. The core nfets are now 8/8 um, and every core
+device is a separate instance. The OTA input pairs and the limiter devices
+were enlarged or split in the same way. At ss_cold and ff_hot the amplitude
+now spans 122 to 160 mV over the samples.

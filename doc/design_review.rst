@@ -52,9 +52,12 @@ not built yet, the row says so, and the part stands in ``signoff/pending``.
      - high
      - Integrator OTAs with at least 40 MHz of GBW on their real load at
        ss_cold, and a per-corner budget with a rounding term.
-     - stability testbench ``f_int1_mhz`` and ``f_int2_mhz`` (the unity-gain
-       frequency of each integrator's own loop), rows ``tracking_corners``
-       and ``tracking_mismatch``.
+     - rows ``tracking_corners`` and ``tracking_mismatch`` at every corner;
+       stability testbench ``f_int1_mhz`` and ``f_int2_mhz`` (unity-gain
+       frequency of each integrator's own loop) and ``gbw_int1_mhz``,
+       ``gbw_int2_mhz`` (loop gain times frequency at 500 kHz, feedback
+       factor included). The OTA's open-loop GBW on the core's own load is
+       not printed yet (pending ``ota-gbw``).
    * - 5
      - With pd low from the start of a slow ramp, bias settling reads about
        zero and the kick never acts.

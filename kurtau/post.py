@@ -199,14 +199,28 @@ def margin(frequency, gain):
     return float(np.exp(log_f)), float(180 + crossing)
 
 
+OSCILLATION_HZ = 500e3
+
+
+def gain_bandwidth(frequency, gain, at=OSCILLATION_HZ):
+    """|T| x f at the oscillation frequency: the loop's gain-bandwidth product where it counts."""
+    frequency = np.asarray(frequency, float)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise measure.MeasureError(f"the loop gain does not reach {at:.3g} Hz")
+    magnitude = np.interp(np.log(at), np.log(frequency), np.log(np.abs(np.asarray(gain, complex))))
+    return float(np.exp(magnitude) * at)
+
+
 def stability_figures(columns):
     frequency = measure.column(columns, "frequency")
     figures = []
     for probe, loop in LOOPS.items():
         def part(name):
             return measure.column(columns, f"{probe}_{name}r") + 1j * measure.column(columns, f"{probe}_{name}i")
-        unity, phase = margin(frequency, tian(part("v1"), part("i2")))
-        figures += [(f"pm_{loop}_deg", phase), (f"f_{loop}_mhz", unity / 1e6)]
+        gain = tian(part("v1"), part("i2"))
+        unity, phase = margin(frequency, gain)
+        figures += [(f"pm_{loop}_deg", phase), (f"f_{loop}_mhz", unity / 1e6),
+                    (f"gbw_{loop}_mhz", gain_bandwidth(frequency, gain) / 1e6)]
     return figures
 
 

@@ -21,12 +21,26 @@ xhdr  vddi pd   vdd  vdd  sky130_fd_pr__pfet_01v8     w=20   l=0.5  nf=1 as=5.8 
 * ------------------------------------------------------------------------------
 * Beta-multiplier core
 * ------------------------------------------------------------------------------
-* pmos unit 2/4 lvt at 1 uA; long so the outputs hold over 1.62 to 1.98 V
-xmpd  pg   pg   vddi vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=4    nf=1 as=0.58  ad=0.58  ps=4.58  pd=4.58  m=5
-xmpm  ng   pg   vddi vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=4    nf=1 as=0.58  ad=0.58  ps=4.58  pd=4.58  m=5
+* pmos unit 2/4 lvt at 1 uA; long so the outputs hold over 1.62 to 1.98 V.
+* The core nfets are large and every core device a separate instance, because
+* the current of a beta multiplier moves by about 2 dVth / (Vgs1 - Vgs2), some
+* 40 times their Vth mismatch, and copies made with m share one mismatch draw.
+xmpd1 pg   pg   vddi vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=4    nf=1 as=0.58  ad=0.58  ps=4.58  pd=4.58
+xmpd2 pg   pg   vddi vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=4    nf=1 as=0.58  ad=0.58  ps=4.58  pd=4.58
+xmpd3 pg   pg   vddi vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=4    nf=1 as=0.58  ad=0.58  ps=4.58  pd=4.58
+xmpd4 pg   pg   vddi vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=4    nf=1 as=0.58  ad=0.58  ps=4.58  pd=4.58
+xmpd5 pg   pg   vddi vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=4    nf=1 as=0.58  ad=0.58  ps=4.58  pd=4.58
+xmpm1 ng   pg   vddi vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=4    nf=1 as=0.58  ad=0.58  ps=4.58  pd=4.58
+xmpm2 ng   pg   vddi vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=4    nf=1 as=0.58  ad=0.58  ps=4.58  pd=4.58
+xmpm3 ng   pg   vddi vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=4    nf=1 as=0.58  ad=0.58  ps=4.58  pd=4.58
+xmpm4 ng   pg   vddi vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=4    nf=1 as=0.58  ad=0.58  ps=4.58  pd=4.58
+xmpm5 ng   pg   vddi vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=4    nf=1 as=0.58  ad=0.58  ps=4.58  pd=4.58
 * K = 4; Rs (about 18 kOhm) sets 5 uA a branch at tt
-xmn1  ng   ng   vss  vss  sky130_fd_pr__nfet_01v8     w=2    l=2    nf=1 as=0.58  ad=0.58  ps=4.58  pd=4.58
-xmn2  pg   ng   src  vss  sky130_fd_pr__nfet_01v8     w=2    l=2    nf=1 as=0.58  ad=0.58  ps=4.58  pd=4.58  m=4
+xmn1  ng   ng   vss  vss  sky130_fd_pr__nfet_01v8     w=8    l=8    nf=1 as=2.32  ad=2.32  ps=16.58 pd=16.58
+xmn21 pg   ng   src  vss  sky130_fd_pr__nfet_01v8     w=8    l=8    nf=1 as=2.32  ad=2.32  ps=16.58 pd=16.58
+xmn22 pg   ng   src  vss  sky130_fd_pr__nfet_01v8     w=8    l=8    nf=1 as=2.32  ad=2.32  ps=16.58 pd=16.58
+xmn23 pg   ng   src  vss  sky130_fd_pr__nfet_01v8     w=8    l=8    nf=1 as=2.32  ad=2.32  ps=16.58 pd=16.58
+xmn24 pg   ng   src  vss  sky130_fd_pr__nfet_01v8     w=8    l=8    nf=1 as=2.32  ad=2.32  ps=16.58 pd=16.58
 xrs   src  vss  vss  sky130_fd_pr__res_high_po        w=0.69 l=38
 
 * ------------------------------------------------------------------------------
@@ -36,12 +50,12 @@ xrs   src  vss  vss  sky130_fd_pr__res_high_po        w=0.69 l=38
 * and feeds ng until the core conducts and xsu2 takes st back to vss
 xsu1  st   pd   vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=20   nf=1 as=0.122 ad=0.122 ps=1.42  pd=1.42
 xsu2  st   ng   vss  vss  sky130_fd_pr__nfet_01v8     w=1    l=1    nf=1 as=0.29  ad=0.29  ps=2.58  pd=2.58
-xsu3  pg   st   ng   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1    nf=1 as=0.122 ad=0.122 ps=1.42  pd=1.42
+xsu3  pg   st   ng   vss  sky130_fd_pr__nfet_01v8     w=2    l=0.5  nf=1 as=0.58  ad=0.58  ps=4.58  pd=4.58
 
 * ------------------------------------------------------------------------------
 * Output mirrors
 * ------------------------------------------------------------------------------
-* 10, 10, 5, 5, 5 and 2 uA at tt
+* 10, 10, 5, 5, 5 and 2 uA at tt, same 2/4 unit as the core
 xoi1  ibias_int1 pg vddi vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=10
 xoi2  ibias_int2 pg vddi vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=10
 xoin  ibias_inv  pg vddi vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=5

@@ -112,10 +112,11 @@ xlna lpg  ilim vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 as=0.58 ad=0.58 ps=4
 xlpd lpg  lpg  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xlpa knee lpg  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* replica: same type and length as the limiter devices and 113 times wider,
-* so a limiter at ref carries 18 nA. The ring's growth needs a few hundred nA
-* at the peaks, which puts the amplitude about 60 mV beyond the tap.
-xlr  knee knee ref vss sky130_fd_pr__nfet_01v8 w=47.5 l=1 nf=1 as=13.8 ad=13.8 ps=95.6 pd=95.6
+* replica: same type and length as the limiter devices and 75 times wider,
+* so a limiter at ref carries 27 nA. The ring's growth needs a few hundred nA
+* at the peaks, which puts the amplitude about 60 mV beyond the tap. Ten
+* fingers, shared diffusion.
+xlr  knee knee ref vss sky130_fd_pr__nfet_01v8 w=95 l=3 nf=10 as=15.2 ad=13.8 ps=108.6 pd=98.8
 xclk knee vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * tap: 9.1 kOhm from park, 4 x 22.75 kOhm to the foot switch, 10 uA from park
@@ -138,9 +139,11 @@ xpdp  pd_n pd   vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 as=0.29 ad=0.
 * ------------------------------------------------------------------------------
 * Each device pulls current out of a virtual ground while its output dips
 * below ref, which is a loss in that integrator. One limiter on each
-* integrator damps both halves of the cycle between them.
-xlim1 vg1 knee o1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xlim2 vg2 knee o2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* integrator damps both halves of the cycle between them. 1.26/3 rather than
+* 0.42/1, because the knee, and with it the amplitude, moves with their Vth
+* mismatch (8 mV sigma at 0.42/1).
+xlim1 vg1 knee o1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=3 nf=1 as=0.37 ad=0.37 ps=3.1 pd=3.1
+xlim2 vg2 knee o2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=3 nf=1 as=0.37 ad=0.37 ps=3.1 pd=3.1
 
 * ------------------------------------------------------------------------------
 * Start kick

@@ -22,9 +22,25 @@ xsink out   ibias vss  vss  sky130_fd_pr__nfet_01v8     w=2   l=1    nf=1 as=0.5
 * ------------------------------------------------------------------------------
 * Input pair and mirror load
 * ------------------------------------------------------------------------------
-* pair 40/2 near weak inversion for gm per current, l = 2 for first-stage gain
-xinn  mir   inn   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=2    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58 m=8
-xinp  first inp   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=2    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58 m=8
+* pair 40/2 near weak inversion for gm per current, l = 2 for first-stage gain.
+* Eight separate devices a side, because copies made with m share one
+* mismatch draw and would give the offset of a single 5/2 device.
+xinn1  mir   inn   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=2    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
+xinn2  mir   inn   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=2    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
+xinn3  mir   inn   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=2    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
+xinn4  mir   inn   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=2    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
+xinn5  mir   inn   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=2    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
+xinn6  mir   inn   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=2    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
+xinn7  mir   inn   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=2    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
+xinn8  mir   inn   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=2    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
+xinp1  first inp   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=2    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
+xinp2  first inp   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=2    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
+xinp3  first inp   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=2    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
+xinp4  first inp   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=2    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
+xinp5  first inp   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=2    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
+xinp6  first inp   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=2    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
+xinp7  first inp   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=2    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
+xinp8  first inp   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=2    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
 * lvt load keeps first at vdd - 0.7 V at ss_cold; l = 1.5 trades gain against the mirror pole
 xldm  mir   mir   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=9   l=1.5  nf=1 as=2.61  ad=2.61  ps=18.58 pd=18.58
 xldf  first mir   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=9   l=1.5  nf=1 as=2.61  ad=2.61  ps=18.58 pd=18.58

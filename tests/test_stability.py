@@ -28,6 +28,15 @@ def test_margin_of_known_loop_gains():
     assert post.margin(frequency, third)[1] < phase - 30
 
 
+def test_gain_bandwidth_at_the_oscillation_frequency():
+    frequency = np.logspace(1, 9, 401)
+    expected = 500 / abs((1 + 5e5j / 1e4) * (1 + 5e5j / 1e7)) * 5e5
+    assert post.gain_bandwidth(frequency, known(frequency)) == pytest.approx(expected, rel=1e-3)
+    assert post.gain_bandwidth(frequency, 2 * known(frequency)) == pytest.approx(2 * expected, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        post.gain_bandwidth(frequency[frequency > 1e6], known(frequency[frequency > 1e6]))
+
+
 def test_margin_rejects_positive_feedback_and_a_loop_without_crossover():
     frequency = np.logspace(1, 9, 401)
     with pytest.raises(measure.MeasureError):
