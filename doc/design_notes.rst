@@ -87,3 +87,15 @@ which both move the amplitude. The core nfets are now 8/8 um, and every core
 device is a separate instance. The OTA input pairs and the limiter devices
 were enlarged or split in the same way. At ss_cold and ff_hot the amplitude
 now spans 122 to 160 mV over the samples.
+
+8. Co-simulation stopped by a time reversal
+-------------------------------------------
+
+Two of ten mismatch runs at tt with the first core printed "Error: time
+reversal ... in Icarus Shim VPI", each at a clock edge during the 5 us slew of
+the railed integrators (note 3). ngspice had rejected a time step after
+Icarus had already run to that clock edge, and Icarus cannot step back. With
+the integrators held at vcm through warm-up, none of the 116 module runs
+kept in the build since then has shown it. It stays a hazard of d_cosim with
+Icarus, because any fast edge that makes ngspice reject a step across an
+event the logic has seen can stop a run.

@@ -66,7 +66,7 @@ not built yet, the row says so, and the part stands in ``signoff/pending``.
        through the module's kit buffers at the end of the ramp, with the
        sequencer's timing.
      - start-up testbench at both ramps and every corner; one recorded run
-       with pd low during the ramp (section 2).
+       with pd low during the ramp (Recorded runs, section 3).
    * - 6
      - A dead oscillator gave a plausible code, and a long MIM period wrapped
        the 10-bit counter.
@@ -87,7 +87,8 @@ not built yet, the row says so, and the part stands in ``signoff/pending``.
      - CI run time was underestimated once the core is extracted.
      - medium
      - The module transient stops at 72 us.
-     - recorded CPU times (section 2).
+     - recorded CPU times (Recorded runs, section 4): 92 s for the module
+       at ss_cold and 57 s for the 100 us start-up run.
    * - 9
      - The logic's own current is outside ``idd_meas_ua``.
      - low
