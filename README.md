@@ -83,7 +83,7 @@ prints both counts, lambda and the code. The second runs every test.
 | ngspice 45 with d_cosim | every testbench; the sequencer runs in Icarus through d_cosim |
 | Icarus Verilog 13 | the sequencer image for d_cosim and its self-checking testbench |
 | SKY130 kit (sky130A, sky130_fd_pr, sky130_fd_sc_hd) under `$PDK_ROOT` | device models and the kit's standard-cell buffers |
-| Python 3.11 with NumPy and pytest | firmware arithmetic, waveform measurements, tests |
+| Python 3.11 with NumPy, pytest and matplotlib | firmware arithmetic, waveform measurements, tests, the waveform plot |
 | signoff | the project's sign-off command (`signoff help`) |
 
 signoff judges every row of the specification over the corners and mismatch.
