@@ -49,10 +49,10 @@ The first limiter biased its devices 150 mV below a replica drop by 2 uA
 across a resistor, and let the replica stand at vcm. The amplitude was
 157 mV at tt, 200 mV at ss_cold and 87 mV at ff_hot. The offset followed
 1/(mu R) of the bias cell, and the limiter devices, whose sources dip below
-vcm, saw less body bias than the replica. The replica now stands on a tap 9%
-below park, so at the knee a limiter device has the replica's own body bias,
-and the tap is a resistor ratio of vcm. The amplitude at the start of the MOS
-count is now 162, 139 and 155 mV at tt, ss_cold and ff_hot.
+vcm, saw less body bias than the replica. The replica now stands on a tap
+10% below park, so at the knee a limiter device has the replica's own body
+bias, and the tap is a resistor ratio of vcm. The amplitude at the start of
+the MOS count is now 174, 146 and 166 mV at tt, ss_cold and ff_hot.
 
 5. Amplitude differed between the paths
 ---------------------------------------
@@ -85,8 +85,8 @@ current moves by about 2 dVth / (Vgs1 - Vgs2), so it spread by some 7% (one
 sigma), and with it the limiter's knee current and the OTAs' bandwidth,
 which both move the amplitude. The core nfets are now 8/8 um, and every core
 device is a separate instance. The OTA input pairs and the limiter devices
-were enlarged or split in the same way. At ss_cold and ff_hot the amplitude
-now spans 122 to 160 mV over the samples.
+were enlarged or split in the same way. Over the samples of all three
+corners the amplitude now spans 125 to 175 mV (note 9 gives the last step).
 
 8. Co-simulation stopped by a time reversal
 -------------------------------------------
@@ -99,3 +99,16 @@ the integrators held at vcm through warm-up, none of the 116 module runs
 kept in the build since then has shown it. It stays a hazard of d_cosim with
 Icarus, because any fast edge that makes ngspice reject a step across an
 event the logic has seen can stop a run.
+
+9. OTA bandwidth short at ss_cold
+---------------------------------
+
+Measured on the core's own load, with the virtual ground held at ac ground,
+the integrator OTA had 39.3 MHz of GBW at ss_cold against the 40 MHz that the
+tracking budget assumes. Its Miller capacitor was cut from 23 x 23 um to
+22.3 x 22.3 um (about 1.0 pF). The GBW is now 41.7 MHz at ss_cold, and the
+lowest phase margin of an integrator loop went from 64.1 to 61.3 degrees.
+The ring then had less lag and so less growth, and one ss_cold mismatch
+sample fell to 117 mV at the start of the MIM count. The limiter's tap was
+raised from 9% to 10% of park, which lifts the amplitude by about 8 mV at
+every corner.

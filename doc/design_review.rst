@@ -56,8 +56,9 @@ not built yet, the row says so, and the part stands in ``signoff/pending``.
        stability testbench ``f_int1_mhz`` and ``f_int2_mhz`` (unity-gain
        frequency of each integrator's own loop) and ``gbw_int1_mhz``,
        ``gbw_int2_mhz`` (loop gain times frequency at 500 kHz, feedback
-       factor included). The OTA's open-loop GBW on the core's own load is
-       not printed yet (pending ``ota-gbw``).
+       factor included), and ``ota_gbw_mhz``, each integrator OTA's
+       open-loop gain times frequency at 1 MHz on the core's own load, both
+       paths.
    * - 5
      - With pd low from the start of a slow ramp, bias settling reads about
        zero and the kick never acts.
@@ -87,8 +88,8 @@ not built yet, the row says so, and the part stands in ``signoff/pending``.
      - CI run time was underestimated once the core is extracted.
      - medium
      - The module transient stops at 72 us.
-     - recorded CPU times (Recorded runs, section 4): 92 s for the module
-       at ss_cold and 57 s for the 100 us start-up run.
+     - recorded CPU times (Recorded runs, section 4): 110 s for the module
+       at ss_cold and 75 s for the 100 us start-up run.
    * - 9
      - The logic's own current is outside ``idd_meas_ua``.
      - low

@@ -165,6 +165,8 @@ def startup(folder):
 # ------------------------------------------------------------------------------
 
 LOOPS = {"p1m": "int1", "p1c": "int1", "p2m": "int2", "p2c": "int2", "p3": "inv", "pb": "buf"}
+OPEN_LOOPS = ("q1m", "q1c", "q2m", "q2c")
+GBW_HZ = 1e6
 
 
 def tian(v1, i2):
@@ -221,6 +223,11 @@ def stability_figures(columns):
         unity, phase = margin(frequency, gain)
         figures += [(f"pm_{loop}_deg", phase), (f"f_{loop}_mhz", unity / 1e6),
                     (f"gbw_{loop}_mhz", gain_bandwidth(frequency, gain) / 1e6)]
+    for probe in OPEN_LOOPS:
+        # The OTA's input is driven 1 V above its virtual ground, so its output is -A.
+        gain = -(measure.column(columns, f"{probe}_ar") + 1j * measure.column(columns, f"{probe}_ai"))
+        figures += [("ota_gbw_mhz", gain_bandwidth(frequency, gain, GBW_HZ) / 1e6),
+                    ("ota_fu_mhz", margin(frequency, gain)[0] / 1e6)]
     return figures
 
 

@@ -103,10 +103,10 @@ xp2cp  c2 sel_mim   park vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=1 as=1.74
 * ------------------------------------------------------------------------------
 * Limiter bias
 * ------------------------------------------------------------------------------
-* The replica diode stands on node ref, a tap 9% below park, so its gate knee
+* The replica diode stands on node ref, a tap 10% below park, so its gate knee
 * sits one limiter drop above vcm less that tap. A limiter device whose source
 * dips to ref then runs at the replica's current density and body bias, so
-* the knee follows Vth and the tap is a resistor ratio of vcm (0.05 vdd).
+* the knee follows Vth and the tap is a resistor ratio of vcm (0.055 vdd).
 xld  ilim ilim vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xlna lpg  ilim vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xlpd lpg  lpg  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -119,8 +119,8 @@ xlpa knee lpg  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 as=0.58 ad=0.58 ps=4
 xlr  knee knee ref vss sky130_fd_pr__nfet_01v8 w=95 l=3 nf=10 as=15.2 ad=13.8 ps=108.6 pd=98.8
 xclk knee vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* tap: 9.1 kOhm from park, 4 x 22.75 kOhm to the foot switch, 10 uA from park
-xrta park ref  vss sky130_fd_pr__res_high_po w=1 l=26.6
+* tap: 10.0 kOhm from park, 4 x 22.75 kOhm to the foot switch, 10 uA from park
+xrta park ref  vss sky130_fd_pr__res_high_po w=1 l=29.6
 xrtb ref  rt1  vss sky130_fd_pr__res_high_po w=1 l=68.9
 xrtc rt1  rt2  vss sky130_fd_pr__res_high_po w=1 l=68.9
 xrtd rt2  rt3  vss sky130_fd_pr__res_high_po w=1 l=68.9

@@ -50,9 +50,10 @@ xldf  first mir   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=9   l=1.5  nf=1 as=2.6
 * ------------------------------------------------------------------------------
 * driver 50/0.6 sets gm2 for the second pole into about 4 pF
 xdrv  out   first vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.6  nf=1 as=2.436 ad=2.436 ps=17.38 pd=17.38 m=6
-* Rz (about 4.6 kOhm) tracks 1/gm2 through the constant-gm bias; Cc about 1.1 pF
+* Rz (about 4.6 kOhm) tracks 1/gm2 through the constant-gm bias; Cc about
+* 1.0 pF, for 40 MHz of GBW on the core's load at ss_cold
 xrz   first zero  vss  sky130_fd_pr__res_high_po  w=0.35 l=4.5
-xcc   zero  out   sky130_fd_pr__cap_mim_m3_1      w=23   l=23
+xcc   zero  out   sky130_fd_pr__cap_mim_m3_1      w=22.3 l=22.3
 
 * ------------------------------------------------------------------------------
 * Power-down clamps

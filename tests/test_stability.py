@@ -67,6 +67,25 @@ def test_tian_probe_in_ngspice(tmp_path):
     assert phase == pytest.approx(expected_phase, abs=0.5)
 
 
+def test_stability_figures_on_made_up_loops():
+    frequency = np.logspace(1, 9, 401)
+    columns = {"frequency": frequency}
+    loop = known(frequency)
+    # A probe whose voltage and current ratios are both 2T + 1 reads T by double injection.
+    ratio = 2 * loop + 1
+    v1, i2 = -ratio / (1 + ratio), -1 / (1 + ratio)
+    for probe in post.LOOPS:
+        columns |= {f"{probe}_v1r": v1.real, f"{probe}_v1i": v1.imag, f"{probe}_i2r": i2.real, f"{probe}_i2i": i2.imag}
+    for probe in post.OPEN_LOOPS:
+        columns |= {f"{probe}_ar": -2 * loop.real, f"{probe}_ai": -2 * loop.imag}
+    figures = post.stability_figures(columns)
+    names = [name for name, _ in figures]
+    assert names.count("pm_int1_deg") == 2 and names.count("ota_gbw_mhz") == 4
+    expected = post.margin(frequency, loop)
+    assert dict(figures)["pm_inv_deg"] == pytest.approx(expected[1], abs=0.5)
+    assert dict(figures)["ota_gbw_mhz"] == pytest.approx(2 * post.gain_bandwidth(frequency, loop, 1e6) / 1e6, rel=1e-3)
+
+
 def test_stability_figures_need_every_probe():
     frequency = np.logspace(1, 9, 401)
     with pytest.raises(measure.MeasureError):
