@@ -32,8 +32,8 @@ where N is the bank code that the front end wants at the typical corner.
 ## 1 Results
 
 The table below is the specification table (`build/signoff/kurtau/spec/table.md`)
-of `signoff run signoff/kurtau.toml`, the run that CI makes, which ended
-SIGNOFF OPEN. Its figures come from the schematic with estimated wire loads,
+of `signoff run -j 8 signoff/kurtau.toml` as `.ci/run` made it on a clean
+clone, where it ended SIGNOFF OPEN. Its figures come from the schematic with estimated wire loads,
 at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot
 (1.98 V, 70 C, low R and C), with 10 fixed-seed mismatch samples at each
 corner where a row asks for them. No layout is drawn yet, so no figure is
@@ -43,18 +43,18 @@ from an extracted netlist. Rows that are not measured stand in
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | MOS count over MIM count, typical | at least 0.95, at most 1.05 | 1.002 |  | tt | 1.002 | 1.002 | met on the schematic |
-| bank at round(lambda x 64) against 64 typical units x Cmos/Cmos_nom, nominal devices | at least -2, at most 2 | 0.8852 | % | ss_cold | -0.50956 | 0.8852 | met on the schematic |
-| bank at round(lambda x 64) against 64 typical units x Cmos/Cmos_nom, with mismatch | at least -2, at most 2 | 0.90547 | % | ss_cold sample 6 | -0.53012 | 0.90547 | met on the schematic |
-| START to counts valid | at most 70 | 61.547 | us | ss_cold | 47.266 | 61.547 | met on the schematic |
-| supply current while measuring | at most 750 | 583.55 | uA | tt | 583.55 | 583.55 | met on the schematic |
-| bank at round(lambda x 64) against 64 typical units, reference spread included | at least -6, at most 6 | -0.63396 | % | ss_cold sample 4 | -0.63396 | 0.50455 | met on the schematic (stretch) |
+| bank at round(lambda x 64) against 64 typical units x Cmos/Cmos_nom, nominal devices | at least -2, at most 2 | 0.88517 | % | ss_cold | -0.50946 | 0.88517 | met on the schematic |
+| bank at round(lambda x 64) against 64 typical units x Cmos/Cmos_nom, with mismatch | at least -2, at most 2 | -0.93482 | % | ss_cold sample 2 | -0.93482 | 0.90549 | met on the schematic |
+| START to counts valid | at most 70 | 61.485 | us | ss_cold | 47.266 | 61.485 | met on the schematic |
+| supply current while measuring | at most 750 | 583.52 | uA | tt | 583.52 | 583.52 | met on the schematic |
+| bank at round(lambda x 64) against 64 typical units, reference spread included | at least -6, at most 6 | -2.4054 | % | ss_cold sample 2 | -2.4054 | 0.50453 | met on the schematic (stretch) |
 | lambda from counts against lambda from ac capacitances, extracted core | at least -1.5, at most 1.5 |  | % |  |  |  | not measured |
-| phase margin, first integrator OTA with its load, both paths | at least 55 | 64.065 | deg | ss_cold | 64.065 | 77.071 | met on the schematic |
-| phase margin, second integrator OTA with its load, both paths | at least 55 | 66.334 | deg | ff_hot | 66.334 | 80.297 | met on the schematic |
-| phase margin, inverter OTA with its load | at least 55 | 94.862 | deg | ff_hot | 94.862 | 96.056 | met on the schematic |
-| phase margin, park buffer OTA with its load | at least 55 | 65.328 | deg | ff_hot | 65.328 | 87.242 | met on the schematic |
-| bias current within 5% of final, after pd is released at the end of the supply ramp | at most 5 | 0.99725 | us | ss_cold tramp=0.0001 | 0.86572 | 0.99725 | met on the schematic |
-| oscillator amplitude 12 us after pd is released, against its final value | at least -10, at most 10 | -3.0294 | % | ff_hot tramp=0.0001 | -3.0294 | -1.1449 | met on the schematic |
+| phase margin, first integrator OTA with its load, both paths | at least 55 | 61.29 | deg | ss_cold | 61.29 | 74.836 | met on the schematic |
+| phase margin, second integrator OTA with its load, both paths | at least 55 | 63.929 | deg | ff_hot | 63.929 | 78.165 | met on the schematic |
+| phase margin, inverter OTA with its load | at least 55 | 94.004 | deg | ff_hot | 94.004 | 95.438 | met on the schematic |
+| phase margin, park buffer OTA with its load | at least 55 | 64.148 | deg | ff_hot | 64.148 | 86.731 | met on the schematic |
+| bias current within 5% of final, after pd is released at the end of the supply ramp | at most 5 | 0.99378 | us | ss_cold tramp=1e-06 | 0.86363 | 0.99378 | met on the schematic |
+| oscillator amplitude 12 us after pd is released, against its final value | at least -10, at most 10 | -3.7897 | % | ff_hot tramp=1e-06 | -3.7897 | -1.4522 | met on the schematic |
 | analog power-down current | at most 1 | 0.091472 | uA | ff_hot | 0.091472 | 0.091472 | met on the schematic |
 | model count ratio against the transistor count ratio | at least -1, at most 1 |  | % |  |  |  | not measured |
 | worst tracking error over target codes 48 to 127, model | at least -2, at most 2 |  | % |  |  |  | not measured (stretch) |
