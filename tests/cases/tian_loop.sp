@@ -22,15 +22,11 @@ alter @ii[acmag] = 1
 ac dec 40 10 1g
 let p_v1r = re(ac1.v(n2))
 let p_v1i = im(ac1.v(n2))
-let p_i1r = re(ac1.i(vi))
-let p_i1i = im(ac1.i(vi))
-let p_v2r = re(v(n2))
-let p_v2i = im(v(n2))
 let p_i2r = re(i(vi))
 let p_i2i = im(i(vi))
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata tian.dat p_v1r p_v1i p_i1r p_i1i p_v2r p_v2i p_i2r p_i2i
+wrdata tian.dat p_v1r p_v1i p_i2r p_i2i
 .endc
 .end
