@@ -54,11 +54,22 @@ def read_printed(path):
     return found
 
 
+def read_run(folder):
+    """The figures that one testbench run printed, from ngspice and from its post script."""
+    folder = Path(folder)
+    return read_printed(folder / "run.log") | read_printed(folder / "post.log")
+
+
 def column(columns, name):
     try:
         return columns[name.lower()]
     except KeyError:
         raise MeasureError(f"no column {name} (there are {', '.join(columns)})") from None
+
+
+def phasor(columns, stem):
+    """A complex vector written as the two columns STEMr and STEMi."""
+    return column(columns, f"{stem}r") + 1j * column(columns, f"{stem}i")
 
 
 # ------------------------------------------------------------------------------

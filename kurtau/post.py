@@ -14,6 +14,7 @@ import kurtau
 from kurtau import measure, nominal
 
 CLOCK_HZ = 32e6
+OSCILLATION_HZ = 500e3
 COUNTED_CYCLES = 8
 DISCARDED_CYCLES = 2
 TARGET_CODE = 64
@@ -32,7 +33,6 @@ def _supply():
 # ------------------------------------------------------------------------------
 
 PROBE_VOLTS = 10e-3
-PROBE_HZ = 500e3
 PROBE_WINDOW = (2e-6, 42e-6)
 
 
@@ -41,7 +41,7 @@ def module_figures(columns, supply, nominals):
     time = measure.column(columns, "time")
     half = supply / 2
     figures = {f"c_{name}_pf": 1e12 * measure.capacitance(time, measure.column(columns, f"i(vb{probe})"), PROBE_VOLTS,
-                                                             PROBE_HZ, *PROBE_WINDOW)
+                                                             OSCILLATION_HZ, *PROBE_WINDOW)
                for name, probe in (("mos", "m"), ("rep", "r"))}
     if not all(figures[name] > 0 for name in figures):
         raise measure.MeasureError(f"an ac capacitance is not positive: {figures}")
@@ -201,9 +201,6 @@ def margin(frequency, gain):
     return float(np.exp(log_f)), float(180 + crossing)
 
 
-OSCILLATION_HZ = 500e3
-
-
 def gain_bandwidth(frequency, gain, at=OSCILLATION_HZ):
     """|T| x f at the oscillation frequency: the loop's gain-bandwidth product where it counts."""
     frequency = np.asarray(frequency, float)
@@ -217,15 +214,13 @@ def stability_figures(columns):
     frequency = measure.column(columns, "frequency")
     figures = []
     for probe, loop in LOOPS.items():
-        def part(name):
-            return measure.column(columns, f"{probe}_{name}r") + 1j * measure.column(columns, f"{probe}_{name}i")
-        gain = tian(part("v1"), part("i2"))
+        gain = tian(measure.phasor(columns, f"{probe}_v1"), measure.phasor(columns, f"{probe}_i2"))
         unity, phase = margin(frequency, gain)
         figures += [(f"pm_{loop}_deg", phase), (f"f_{loop}_mhz", unity / 1e6),
                     (f"gbw_{loop}_mhz", gain_bandwidth(frequency, gain) / 1e6)]
     for probe in OPEN_LOOPS:
         # The OTA's input is driven 1 V above its virtual ground, so its output is -A.
-        gain = -(measure.column(columns, f"{probe}_ar") + 1j * measure.column(columns, f"{probe}_ai"))
+        gain = -measure.phasor(columns, f"{probe}_a")
         figures += [("ota_gbw_mhz", gain_bandwidth(frequency, gain, GBW_HZ) / 1e6),
                     ("ota_fu_mhz", margin(frequency, gain)[0] / 1e6)]
     return figures

@@ -150,3 +150,19 @@ def test_capacitance_from_quadrature_current():
 def test_capacitance_needs_whole_periods():
     with pytest.raises(measure.MeasureError):
         measure.capacitance(T, np.cos(T), 10e-3, F, 2e-6, 2.5e-6)
+
+
+def test_read_run_joins_both_logs(tmp_path):
+    (tmp_path / "run.log").write_text("c_mos_pf = 3.3\n")
+    (tmp_path / "post.log").write_text("count_mos = 512\n")
+    assert measure.read_run(tmp_path) == {"c_mos_pf": 3.3, "count_mos": 512}
+    (tmp_path / "post.log").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.read_run(tmp_path)
+
+
+def test_phasor_needs_both_parts():
+    columns = {"p_ar": np.array([1.0]), "p_ai": np.array([-2.0])}
+    assert measure.phasor(columns, "p_a")[0] == 1 - 2j
+    with pytest.raises(measure.MeasureError):
+        measure.phasor({"p_ar": np.array([1.0])}, "p_a")

@@ -23,8 +23,7 @@ RUN = "signoff sim signoff/kurtau.toml module --corner tt --samples 0"
 
 
 def main(folder, target):
-    folder = Path(folder)
-    figures = measure.read_printed(folder / "run.log") | measure.read_printed(folder / "post.log")
+    figures = measure.read_run(folder)
     wanted = {"mos": "cycles_mos", "mim": "cycles_mim", "c_mos": "c_mos_pf", "c_rep": "c_rep_pf"}
     missing = [name for name in wanted.values() if not figures.get(name, 0) > 0]
     if missing:

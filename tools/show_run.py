@@ -3,7 +3,6 @@
 # show_run.py : print the main figures of one module run
 # ==============================================================================
 import sys
-from pathlib import Path
 
 from kurtau import measure
 
@@ -11,8 +10,7 @@ SHOWN = ("count_mos", "count_mim", "lambda", "code", "count_ratio", "t_valid_us"
 
 
 def main(folder):
-    folder = Path(folder)
-    figures = measure.read_printed(folder / "run.log") | measure.read_printed(folder / "post.log")
+    figures = measure.read_run(folder)
     missing = [name for name in SHOWN if name not in figures]
     if missing:
         print(f"the run in {folder} printed no {', '.join(missing)}", file=sys.stderr)
