@@ -51,8 +51,11 @@ across a resistor, and let the replica stand at vcm. The amplitude was
 1/(mu R) of the bias cell, and the limiter devices, whose sources dip below
 vcm, saw less body bias than the replica. The replica now stands on a tap
 10% below park, so at the knee a limiter device has the replica's own body
-bias, and the tap is a resistor ratio of vcm. The amplitude at the start of
-the MOS count is now 174, 146 and 166 mV at tt, ss_cold and ff_hot.
+bias, and the tap is a resistor ratio of vcm. With the replica only 10 times
+the limiter's width, the limiter conducted enough at zero amplitude to damp
+the ring out at tt and ff_hot, so no count was valid. The replica is now 75
+times the limiter's W/L. The amplitude at the start of the MOS count is now
+174, 146 and 166 mV at tt, ss_cold and ff_hot.
 
 5. Amplitude differed between the paths
 ---------------------------------------
