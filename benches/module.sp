@@ -47,14 +47,14 @@ xdut vdd 0 pd sel_mos sel_mim kick clamp cmp kurtau_analog
 vam  am 0 dc 0 sin({0.556*vdd} 10m 500k)
 vbm  bm 0 dc {0.556*vdd}
 vcl  cl 0 0
-xrefm am bm 0 cl kurtau_cmos
+xrefm am bm midm 0 cl kurtau_cmos
 var  ar 0 dc 0 sin({0.556*vdd} 10m 500k)
 vbr  br 0 dc {0.556*vdd}
 xrefr br ar 0 kurtau_cmim
 
 .control
 save v(start) v(valid) v(cmp) v(sel_mim) v(xdut.o1) v(xdut.o2) v(xdut.vcm)
-+ v(xdut.xcore.xmos1.mid) i(vsup) i(vbm) i(vbr)
++ v(xdut.mid1) i(vsup) i(vbm) i(vbr)
 + v(cm0) v(cm1) v(cm2) v(cm3) v(cm4) v(cm5) v(cm6) v(cm7) v(cm8) v(cm9)
 + v(cn0) v(cn1) v(cn2) v(cn3) v(cn4) v(cn5) v(cn6) v(cn7) v(cn8) v(cn9)
 tran 2n 72u 0 5n
@@ -62,7 +62,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 wrdata module.dat v(start) v(valid) v(cmp) v(sel_mim) v(xdut.o1) v(xdut.o2)
-+ v(xdut.vcm) v(xdut.xcore.xmos1.mid) i(vsup) i(vbm) i(vbr)
++ v(xdut.vcm) v(xdut.mid1) i(vsup) i(vbm) i(vbr)
 + v(cm0) v(cm1) v(cm2) v(cm3) v(cm4) v(cm5) v(cm6) v(cm7) v(cm8) v(cm9)
 + v(cn0) v(cn1) v(cn2) v(cn3) v(cn4) v(cn5) v(cn6) v(cn7) v(cn8) v(cn9)
 .endc

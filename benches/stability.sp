@@ -22,7 +22,7 @@ xint1 vdd 0 0 ib1 vcm n1   d1 kurtau_ota
 xint2 vdd 0 0 ib2 vcm n2   d2 kurtau_ota
 xinv  vdd 0 0 ib3 vcm vg3  d3 kurtau_ota
 xpark vdd 0 0 ib4 vcm park dp kurtau_ota
-xcore vdd 0 vcm park sel_mos sel_mim 0 0 0 ibl g1 o1 g2 o2 vg3 o3 in1 in2 in3 kurtau_core
+xcore vdd 0 vcm park sel_mos sel_mim 0 0 0 ibl g1 o1 g2 o2 vg3 o3 in1 in2 in3 mid1 mid2 kurtau_core
 xcmp  vdd 0 0 ibc o2 o3 cmp kurtau_cmp
 xcmpl cmp 0 0 vdd vdd cmp_b sky130_fd_sc_hd__buf_2
 rdc1  o1 g1 1meg

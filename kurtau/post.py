@@ -85,7 +85,7 @@ def module_figures(columns, supply, nominals):
     mos_period, mim_period = (mos_end - mos_start) / COUNTED_CYCLES, (mim_end - mim_start) / COUNTED_CYCLES
     figures["amp_mos_mv"] = 1e3 * measure.amplitude(time, output, mos_start, mos_start + mos_period)
     figures["amp_mim_mv"] = 1e3 * measure.amplitude(time, output, mim_start, mim_start + mim_period)
-    middle = measure.column(columns, "v(xdut.xcore.xmos1.mid)")
+    middle = measure.column(columns, "v(xdut.mid1)")
     figures["mid_mv"] = 1e3 * measure.mean(time, middle, mos_start, mos_start + mos_period)
     figures["idd_meas_ua"] = -1e6 * measure.mean(time, measure.column(columns, "i(vsup)"), mos_start, done)
     figures["count_ratio"] = count_mos / count_mim if count_mim else NAN

@@ -34,6 +34,6 @@ xpark vdd vss pd_a ib_buf  vcm park park kurtau_ota
 * Core and comparator
 * ------------------------------------------------------------------------------
 xcore vdd vss vcm park sel_mos_a sel_mim_a pd_a kick_a clamp_a ib_lim
-+ vg1 o1 vg2 o2 vg3 o3 o3 o1 o2 kurtau_core
++ vg1 o1 vg2 o2 vg3 o3 o3 o1 o2 mid1 mid2 kurtau_core
 xcmp  vdd vss pd_a ib_cmp o2 o3 cmp_a kurtau_cmp
 .ends kurtau_analog

@@ -55,13 +55,21 @@ xsu3  pg   st   ng   vss  sky130_fd_pr__nfet_01v8     w=2    l=0.5  nf=1 as=0.58
 * ------------------------------------------------------------------------------
 * Output mirrors
 * ------------------------------------------------------------------------------
-* 10, 10, 5, 5, 5 and 2 uA at tt, same 2/4 unit as the core
+* 10, 10, 5, 5 and 5 uA at tt, same 2/4 unit as the core
 xoi1  ibias_int1 pg vddi vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=10
 xoi2  ibias_int2 pg vddi vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=10
 xoin  ibias_inv  pg vddi vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=5
 xobf  ibias_buf  pg vddi vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=5
 xocp  ibias_cmp  pg vddi vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=5
-xolm  ibias_lim  pg vddi vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 m=2
+
+* ------------------------------------------------------------------------------
+* Limiter reference current
+* ------------------------------------------------------------------------------
+* (vdd - Vgs)/R into the limiter's diode, about 2 uA at tt. The current that
+* the limiter must carry goes as 1/R of the ring, so a reference of 1/R keeps
+* the amplitude off the resistor corner, where a beta-multiplier copy (1/R^2)
+* moved it by 12 mV. Its rise with the supply also offsets that of the tap.
+xrlim vddi ibias_lim vss sky130_fd_pr__res_high_po w=0.35 l=600
 
 * ------------------------------------------------------------------------------
 * Power-down clamps

@@ -86,13 +86,4 @@ xunit63  plate bot sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xswitch  plate vss top top sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4
 +        ad=5.8 as=8.7 pd=41.16 ps=61.74
 
-* ------------------------------------------------------------------------------
-* Estimated parasitics
-* ------------------------------------------------------------------------------
-* metal3 plates to substrate (1780 um2 at 0.04 fF/um2 plus routing), top-plate
-* routing, and the switch's n-well
-cbottom  bot   vss 80f
-cplate   plate vss 5f
-cwell    top   vss 10f
-
 .ends kurtau_cmim

@@ -37,7 +37,7 @@ def waveforms(mos_period, mim_period, capacitances=(3.3, 3.3), discarded=2, vali
               for probe, farads in (("m", capacitances[0]), ("r", capacitances[1]))}
     columns = {"time": time, "v(start)": step(0.5e-6), "v(valid)": step(done) if valid else 0 * time,
                "v(cmp)": cmp, "v(sel_mim)": step(switched) * (time < done), "v(xdut.o2)": output,
-               "v(xdut.xcore.xmos1.mid)": 0.012 + 0 * time, "i(vsup)": -500e-6 + 0 * time} | probes
+               "v(xdut.mid1)": 0.012 + 0 * time, "i(vsup)": -500e-6 + 0 * time} | probes
     for bit in range(10):
         columns[f"v(cm{bit})"] = step(done) * ((count_mos >> bit) & 1)
         columns[f"v(cn{bit})"] = step(done) * ((count_mim >> bit) & 1)

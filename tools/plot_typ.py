@@ -24,7 +24,7 @@ def main(folder, target, title):
     axes[0].set_ylim(0.6, 1.4)
     axes[0].legend(loc="upper right")
 
-    axes[1].plot(time, 1e3 * columns["v(xdut.xcore.xmos1.mid)"], linewidth=0.6)
+    axes[1].plot(time, 1e3 * columns["v(xdut.mid1)"], linewidth=0.6)
     axes[1].set_ylabel("middle node, mV")
 
     axes[2].plot(time, columns["v(sel_mim)"], label="sel_mim")
