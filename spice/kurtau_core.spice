@@ -134,7 +134,7 @@ xp2cp  c2 sel_mim   park vdd sky130_fd_pr__pfet_01v8_lvt w=6  l=0.35 nf=1 as=1.7
 * ------------------------------------------------------------------------------
 * ilim (about 2 uA, set by a resistor from the supply in kurtau_bias) is
 * divided by 8 into the replica. The replica diode stands on node ref, a tap
-* one seventeenth of park below park, so its gate knee sits one limiter drop
+* one sixteenth of park below park, so its gate knee sits one limiter drop
 * above that tap. A limiter device whose source dips to ref then runs at the
 * replica's current density and body bias, so the knee follows Vth, and the
 * amplitude is the tap plus a few Vt.
@@ -142,17 +142,17 @@ xld  ilim ilim vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 as=2.9 ad=2.32 ps=2
 xlna lpg  ilim vss vss sky130_fd_pr__nfet_01v8 w=2  l=2 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * The knee stands within 0.15 V of the supply at 1.62 V. The pfet mirror runs
-* in weak inversion and is long, because a short one lost a third of the
-* replica's current to drain-induced barrier lowering at the fs corner.
-xlpd lpg  lpg  vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xlpa knee lpg  vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
+* near weak inversion and is 4 um long, because at 2 um drain-induced barrier
+* lowering cost a quarter of the replica's current at the fs corner.
+xlpd lpg  lpg  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xlpa knee lpg  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * replica: same type and length as the limiter devices and 9.4 times wider,
 * so a limiter at ref carries 27 nA. Ten fingers, shared diffusion.
 xlr  knee knee ref vss sky130_fd_pr__nfet_01v8 w=95 l=3 nf=10 as=15.2 ad=13.8 ps=108.6 pd=98.8
 xclk knee vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* tap: one unit from park to ref and sixteen to the foot switch, 5.7 uA
+* tap: one unit from park to ref and fifteen to the foot switch, 6.1 uA
 xrta park  ref   vss sky130_fd_pr__res_high_po w=1.41 l=43.45
 xrtb ref   rt1   vss sky130_fd_pr__res_high_po w=1.41 l=43.45
 xrtc rt1   rt2   vss sky130_fd_pr__res_high_po w=1.41 l=43.45
@@ -168,14 +168,16 @@ xrtl rt10  rt11  vss sky130_fd_pr__res_high_po w=1.41 l=43.45
 xrtm rt11  rt12  vss sky130_fd_pr__res_high_po w=1.41 l=43.45
 xrtn rt12  rt13  vss sky130_fd_pr__res_high_po w=1.41 l=43.45
 xrto rt13  rt14  vss sky130_fd_pr__res_high_po w=1.41 l=43.45
-xrtp rt14  rt15  vss sky130_fd_pr__res_high_po w=1.41 l=43.45
-xrtq rt15  foot  vss sky130_fd_pr__res_high_po w=1.41 l=43.45
+xrtp rt14  foot  vss sky130_fd_pr__res_high_po w=1.41 l=43.45
 xfoot foot pd_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* power-down clamps
+* power-down clamps. The knee is held at vdd, so that at release the replica
+* pulls it down within 2 us. Charged from vss by the replica's 0.25 uA into
+* some 3 pF of gates, it took 8 us, and the ring, kicked before the limiter
+* had its knee, overshot to twice its amplitude.
 xlpdn ilim pd   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xlpdp lpg  pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xlpdk knee pd   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xlpdk knee pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xpdn  pd_n pd   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xpdp  pd_n pd   vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
