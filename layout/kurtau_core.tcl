@@ -241,6 +241,7 @@ proc mos {name kind w l nf d g s b x y {flip 0}} {
         pin $s [expr {$x0 - 1.8}] 0
         pin $d [expr {$x1 + 0.9}] 0
         via via1 0 $top {0.06 0} {0.06 0}
+        hwire m1 [expr {-$top}] -0.2 0.2 0.23
         hwire m2 $top [expr {$x0 - 0.9}] 0 0.26
         pin $g [expr {$x0 - 0.9}] $top
     } else {
@@ -265,6 +266,8 @@ proc mos {name kind w l nf d g s b x y {flip 0}} {
         if {$interleaved} {
             hwire m1 [expr {-$top}] [expr {$xg - 0.13}] $last 0.23
             vwire m1 $xg [expr {-$top - 0.115}] [expr {$top + 0.115}] 0.26
+        } else {
+            hwire m1 [expr {-$top}] [expr {$xmin + $pitch / 2.0 - $half}] $last 0.23
         }
         via via1 $xg $top
         pin $g $xg $top
@@ -305,8 +308,8 @@ proc gatecap {name a mid x y} {
 
 proc mimhalf {side} { expr {($side + 1.86) / 2.0} }
 
-proc mim {name side ny x y} {
-    place sky130_fd_pr__cap_mim_m3_1 $name [list w $side l $side ny $ny] $x $y 0 0 centre
+proc mim {name side ny x y {more {}}} {
+    place sky130_fd_pr__cap_mim_m3_1 $name [concat [list w $side l $side ny $ny] $more] $x $y 0 0 centre
     identity
 }
 
@@ -505,6 +508,8 @@ for {set i 0} {$i < 26} {incr i} {
 }
 identity
 set mos_top [lindex $box 3]
+hwire m1 [expr {$mos_y + 0.265}] [expr {$axis + $shift - 12.5 * $mos_pitch}] \
+    [expr {$axis + $shift + 12.5 * $mos_pitch}] 0.23
 
 # ------------------------------------------------------------------------------
 # Hold resistors
@@ -543,6 +548,12 @@ hold xhold2 mid2 [expr {$strip_right + $gap + $hold_width / 2.0}]
 # dummies and bottom plates through the top row, each on a metal 5 bridge, to
 # metal 4 buses outside the ring. The columns stand 10 um apart to make room
 # for the bridges' vias.
+#
+# Magic extracts metal 4 over the capm plate as coupling between the plates,
+# 2.6 fF for a unit with the generator's full contact, 185 fF on each replica.
+# The top plate contact is therefore drawn at its minimum width (ccov 7, a
+# 0.33 um strip), and each column's top plates are joined by a strip of that
+# width instead of the generator's wider one, which leaves 0.8 fF a unit.
 
 set unit 5.0
 set half [mimhalf $unit]
@@ -557,13 +568,14 @@ proc rowy {r} { expr {$::base + ($r + 1) * $::row} }
 for {set c -1} {$c <= 16} {incr c} {
     set x [colx $c]
     if {$c == -1 || $c == 16} {
-        mim xdummy_col$c $unit 10 $x [rowy 3.5]
+        mim xdummy_col$c $unit 10 $x [rowy 3.5] {ccov 7}
         continue
     }
-    mim xdummy_bot$c $unit 1 $x [rowy -1]
-    mim xdummy_top$c $unit 1 $x [rowy 8]
+    mim xdummy_bot$c $unit 1 $x [rowy -1] {ccov 7}
+    mim xdummy_top$c $unit 1 $x [rowy 8] {ccov 7}
     set side [expr {($c % 4 == 0 || $c % 4 == 3) ? 1 : 2}]
-    mim xmim${side}_xunit$c $unit 8 $x [rowy 3.5]
+    mim xmim${side}_xunit$c $unit 8 $x [rowy 3.5] {ccov 7 tconnect 0}
+    vwire m4 [expr {$x - 0.73}] [expr {[rowy 0] - 3.3}] [expr {[rowy 7] + 2.3}] 0.34
     lappend columns($side) $x
 }
 
@@ -583,8 +595,8 @@ set bot_bus(2) [expr {[rowy 8] + 7.7}]
 foreach side {1 2} {
     foreach x $columns($side) {
         set xp [expr {$x - 0.73}]
-        stack $xp [rowy 0] m4 m5
-        vwire m5 $xp [expr {$plate_bus($side) - 0.8}] [rowy 0] 1.6
+        stack $xp [expr {[rowy 0] - 3.3}] m4 m5
+        vwire m5 $xp [expr {$plate_bus($side) - 0.8}] [expr {[rowy 0] - 3.3}] 1.6
         stack $xp $plate_bus($side) m4 m5
         set xb [expr {$x + $half + 0.65}]
         rect m4 [expr {$x + $half - 0.52}] [expr {[rowy 7] - 0.65}] [expr {$xb + 0.65}] [expr {[rowy 7] + 0.65}]
