@@ -11,7 +11,7 @@ export PYTHONPATH := $(CURDIR)
 
 include rtl/Makefile.inc
 
-.PHONY: all rtl typ corners mc nominal test signoff clean
+.PHONY: all rtl typ corners mc nominal test signoff layout layout-plot clean
 
 all: rtl
 
@@ -41,6 +41,30 @@ mc: rtl
 nominal: rtl
 	-$(SIGNOFF) sim $(CONFIG) module --corner tt --samples 0
 	$(PYTHON) tools/nominal.py build/signoff/kurtau.sim.module/spec/module/tt kurtau/nominal.py
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+MAGIC   ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE    := build/layout/kurtau_core.gds
+JOBS    ?= 3
+
+# Magic goes on after an error in a batch script, so the old GDS is removed
+# first and a missing one stops the build.
+$(CORE): layout/kurtau_core.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(@D)/magic.log 2>&1
+	@test -f $@ || { tail -20 $(@D)/magic.log; exit 1; }
+	@grep written $(@D)/magic.log
+
+layout: $(CORE)
+	$(SIGNOFF) run -j $(JOBS) signoff/kurtau_core.toml
+
+layout-plot: $(CORE)
+	$(PYTHON) tools/plot_layout.py $(CORE) doc/layout.png
 
 # ------------------------------------------------------------------------------
 # Checks
