@@ -8,8 +8,8 @@ set out build/layout
 file mkdir $out
 drc off
 units internal
-cellname create kurtau_core
-load kurtau_core
+cellname create kurtau_core_placed
+load kurtau_core_placed
 
 # ------------------------------------------------------------------------------
 # Drawing primitives
@@ -51,14 +51,23 @@ array set cuts {
 }
 
 # Margins are the extra metal on each side, x then y, below and above the cut.
+# A cut's centre is put on the 10 nm grid: Magic writes no cut for a via2 or
+# via3 whose edges fall between grid points.
 proc via {cut x y {lower {0.06 0.06}} {upper {0.06 0.06}}} {
     lassign $::cuts($cut) bottom top size
     set h [expr {$size / 2.0}]
     lassign $lower lx ly
     lassign $upper ux uy
+    if {[lindex $::frame 3]} { lassign [list $ly $lx $uy $ux] lx ly ux uy }
+    lassign [map $x $y] x y
+    set x [expr {round($x * 100.0) / 100.0}]
+    set y [expr {round($y * 100.0) / 100.0}]
+    set saved $::frame
+    identity
     rect $bottom [expr {$x-$h-$lx}] [expr {$y-$h-$ly}] [expr {$x+$h+$lx}] [expr {$y+$h+$ly}]
     rect $top    [expr {$x-$h-$ux}] [expr {$y-$h-$uy}] [expr {$x+$h+$ux}] [expr {$y+$h+$uy}]
     rect $cut    [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
+    set ::frame $saved
 }
 
 # Metal 3 and 4 landing pads are 0.5 um square for their minimum area.
@@ -514,12 +523,12 @@ hwire m1 [expr {$mos_y + 0.265}] [expr {$axis + $shift - 12.5 * $mos_pitch}] \
 # ------------------------------------------------------------------------------
 # Hold resistors
 # ------------------------------------------------------------------------------
-# Sixteen straight 165 um segments beside each end of the strip and the row,
-# joined in a meander whose two ends are both at the bottom.
+# Sixteen straight 165 um segments at each end of the row, joined in a
+# meander whose two ends are both at the bottom, next to the channel.
 
 proc hold {name mid x} {
     set params {w 0.35 l 165 nx 16 guard 1 viagt 100 viagb 100}
-    set box [place sky130_fd_pr__res_high_po_0p35 $name $params $x $::strip_y]
+    set box [place sky130_fd_pr__res_high_po_0p35 $name $params $x $::mos_y]
     lassign $::frame cx cy
     identity
     set pad 83.4975
@@ -531,14 +540,15 @@ proc hold {name mid x} {
     set x15 [expr {$cx + 7.5 * 0.83}]
     vwire m1 $x15 [expr {[lindex $box 1] + 0.2}] [expr {$cy - $pad}] 0.25
     set x0 [expr {$cx - 7.5 * 0.83}]
-    stack $x0 [expr {$cy - $pad}] m1 m4
-    link $mid $x0 [expr {$cy - $pad}]
+    set y [expr {$cy - $pad}]
+    stack $x0 $y m1 m4
+    link $mid $x0 $y
     return $box
 }
 
-set hold_width 14.18
-hold xhold1 mid1 [expr {$strip_left - $gap - $hold_width / 2.0}]
-hold xhold2 mid2 [expr {$strip_right + $gap + $hold_width / 2.0}]
+set hold_x [expr {12.5 * $mos_pitch + 5.05 + $gap + 7.09}]
+hold xhold1 mid1 [expr {$axis + $shift - $hold_x}]
+hold xhold2 mid2 [expr {$axis + $shift + $hold_x}]
 
 # ------------------------------------------------------------------------------
 # Replica array
@@ -831,6 +841,20 @@ foreach row $tracks {
 }
 
 # ==============================================================================
+# Output
+# ==============================================================================
+# The cell is written flat, because Magic's hierarchical output drops the via3
+# cut of a top-level stack that lies close to a generator cell.
+
+if {$clashes} {
+    puts stderr "kurtau_core: $clashes clashes, no layout written"
+    exit 1
+}
+select top cell
+flatten kurtau_core
+load kurtau_core
+
+# ==============================================================================
 # Ports
 # ==============================================================================
 # Numbered in the order of the subcircuit's pins. vcm has no device in the
@@ -861,16 +885,7 @@ foreach {net index} {in1 17 in2 18} {
 lassign [dict get $ends in3] x y
 pinlabel in3 19 $x [expr {$y - 1.0}] m4
 
-# ==============================================================================
-# Output
-# ==============================================================================
-
-if {$clashes} {
-    puts stderr "kurtau_core: $clashes clashes, no layout written"
-    exit 1
-}
 select top cell
-property FIXED_BBOX {}
 gds write $out/kurtau_core.gds
 puts "kurtau_core: [box values] written to $out/kurtau_core.gds"
 exit 0
