@@ -1,15 +1,13 @@
 # ==============================================================================
 # kurtau_core.tcl : oscillator core placed from the kit's generators
 # ==============================================================================
-# Batch run from the project's root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/kurtau_core.tcl
 
 set out build/layout
 file mkdir $out
 drc off
 units internal
-cellname create kurtau_core_placed
-load kurtau_core_placed
+cellname create kurtau_core
+load kurtau_core
 
 # ------------------------------------------------------------------------------
 # Drawing primitives
@@ -173,9 +171,8 @@ proc risers {} {
     return $list
 }
 
-proc clear {layer net x y1 y2 {list {}}} {
-    if {$list eq {}} { set list [risers] }
-    foreach item $list {
+proc clear {layer net x y1 y2 taken} {
+    foreach item $taken {
         lassign $item lb nb xb yb1 yb2 hb
         if {$lb ne $layer || $nb eq $net} continue
         if {abs($x - $xb) >= 0.25 + $hb + 0.3 - 1e-6} continue
@@ -188,7 +185,7 @@ proc clear {layer net x y1 y2 {list {}}} {
 # nearest position to x, in 0.25 um steps, where a link of net can stand
 proc freex {net x y {way 0}} {
     set t $::track($net)
-    set list [risers]
+    set taken [risers]
     for {set k 0} {$k < 80} {incr k} {
         if {$way} {
             set dx [expr {$way * $k * 0.25}]
@@ -196,8 +193,8 @@ proc freex {net x y {way 0}} {
             set dx [expr {($k % 2 ? -1 : 1) * (($k + 1) / 2) * 0.25}]
         }
         set xt [expr {$x + $dx}]
-        if {[clear m3 $net $xt $t $t $list] &&
-            [clear m4 $net $xt [expr {min($y, $t)}] [expr {max($y, $t)}] $list]} {
+        if {[clear m3 $net $xt $t $t $taken] &&
+            [clear m4 $net $xt [expr {min($y, $t)}] [expr {max($y, $t)}] $taken]} {
             return $xt
         }
     }
@@ -487,13 +484,13 @@ proc rowpins {shift} {
     }
     return $list
 }
-set list [risers]
+set taken [risers]
 for {set shift 0.0} {$shift < $mos_pitch} {set shift [expr {$shift + 0.25}]} {
     set fits 1
     foreach item [rowpins $shift] {
         lassign $item gate x mid
         foreach {net xp yp} [list $mid $x [expr {$mos_y - 0.065}] $gate [expr {$x + 4.275}] [expr {$mos_y - 0.865}]] {
-            if {![clear m3 $net $xp $track($net) $yp $list]} { set fits 0 }
+            if {![clear m3 $net $xp $track($net) $yp $taken]} { set fits 0 }
         }
     }
     if {$fits} break
@@ -782,9 +779,8 @@ stack $strip $ring_y m1 m4
 # Channel wiring
 # ==============================================================================
 
-set risers {}
 set spans [dict create]
-proc reach {net x} {
+proc span {net x} {
     if {[dict exists $::spans $net]} {
         lassign [dict get $::spans $net] a b
         dict set ::spans $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
@@ -795,38 +791,28 @@ proc reach {net x} {
 
 foreach item $pins {
     lassign $item net x y
-    set t $track($net)
-    vwire m3 $x $y $t 0.3
-    stack $x $t m2 m3
-    reach $net $x
-    lappend risers [list m3 $net $x [expr {min($y, $t)}] [expr {max($y, $t)}] 0.25]
+    vwire m3 $x $y $track($net) 0.3
+    stack $x $track($net) m2 m3
+    span $net $x
 }
 foreach item $links {
     lassign $item net x y
-    set t $track($net)
-    vwire m4 $x $y $t 0.5
-    stack $x $t m2 m4
-    reach $net $x
-    lappend risers [list m4 $net $x [expr {min($y, $t)}] [expr {max($y, $t)}] 0.25]
-    lappend risers [list m3 $net $x $t $t 0.25]
+    vwire m4 $x $y $track($net) 0.5
+    stack $x $track($net) m2 m4
+    span $net $x
 }
-dict for {net span} $spans {
-    lassign $span a b
+dict for {net extent} $spans {
+    lassign $extent a b
     hwire m2 $track($net) [expr {$a - 1.2}] [expr {$b + 0.2}] 0.4
 }
 
-# Clash check: vertical metal of two nets closer than the spacing rule, and
-# two nets on one track that overlap.
+# clash check
 set clashes 0
-set n [llength $risers]
-for {set i 0} {$i < $n} {incr i} {
-    lassign [lindex $risers $i] la na xa ya1 ya2 ha
-    for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
-        lassign [lindex $risers $j] lb nb xb yb1 yb2 hb
-        if {$la ne $lb || $na eq $nb} continue
-        if {abs($xa - $xb) >= $ha + $hb + 0.3} continue
-        if {$ya2 + $ha + 0.3 <= $yb1 || $yb2 + $hb + 0.3 <= $ya1} continue
-        puts stderr "clash: $la $na at $xa ($ya1 to $ya2) and $nb at $xb ($yb1 to $yb2)"
+set taken [risers]
+foreach item $taken {
+    lassign $item layer net x y1 y2
+    if {![clear $layer $net $x $y1 $y2 $taken]} {
+        puts stderr "clash: $layer $net at x = $x from y = $y1 to $y2"
         incr clashes
     }
 }
@@ -834,25 +820,15 @@ foreach row $tracks {
     if {[llength $row] < 2} continue
     lassign [dict get $spans [lindex $row 0]] a1 b1
     lassign [dict get $spans [lindex $row 1]] a2 b2
-    if {$b1 + 0.8 > $a2} {
+    if {$b1 + 0.8 > $a2 - 1.0} {
         puts stderr "clash: tracks [lindex $row 0] and [lindex $row 1] overlap"
         incr clashes
     }
 }
-
-# ==============================================================================
-# Output
-# ==============================================================================
-# The cell is written flat, because Magic's hierarchical output drops the via3
-# cut of a top-level stack that lies close to a generator cell.
-
 if {$clashes} {
     puts stderr "kurtau_core: $clashes clashes, no layout written"
     exit 1
 }
-select top cell
-flatten kurtau_core
-load kurtau_core
 
 # ==============================================================================
 # Ports
@@ -884,6 +860,10 @@ foreach {net index} {in1 17 in2 18} {
 }
 lassign [dict get $ends in3] x y
 pinlabel in3 19 $x [expr {$y - 1.0}] m4
+
+# ==============================================================================
+# Output
+# ==============================================================================
 
 select top cell
 gds write $out/kurtau_core.gds
