@@ -36,9 +36,9 @@ of `signoff run -j 8 signoff/kurtau.toml` as `.ci/run` made it on a clean
 clone, where it ended SIGNOFF OPEN. Its figures come from the schematic with estimated wire loads,
 at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot
 (1.98 V, 70 C, low R and C), with 10 fixed-seed mismatch samples at each
-corner where a row asks for them. No layout is drawn yet, so no figure is
-from an extracted netlist. Rows that are not measured stand in
-`signoff/pending` with their reason.
+corner where a row asks for them. Only the oscillator core is drawn so far
+(section 6), and no figure in this table is from an extracted netlist. Rows
+that are not measured stand in `signoff/pending` with their reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -85,6 +85,8 @@ prints both counts, lambda and the code. The second runs every test.
 | SKY130 kit (sky130A, sky130_fd_pr, sky130_fd_sc_hd) under `$PDK_ROOT` | device models and the kit's standard-cell buffers |
 | Python 3.11 with NumPy, pytest and matplotlib | firmware arithmetic, waveform measurements, tests, the waveform plot |
 | signoff | the project's sign-off command (`signoff help`) |
+| Magic 8.3 with the kit's device generators | the core's layout script |
+| KLayout 0.30 Python module | the layout picture |
 
 signoff judges every row of the specification over the corners and mismatch.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. While parts
@@ -101,15 +103,54 @@ of the specification are still to be built, the run ends SIGNOFF OPEN, and
 | `make nominal` | writes the firmware constants `kurtau/nominal.py` from the typical run |
 | `make test` | the sequencer's Icarus testbench and the Python tests |
 | `make signoff` | `signoff run signoff/kurtau.toml` |
+| `make layout` | draws the core into `build/layout/kurtau_core.gds` and runs `signoff run signoff/kurtau_core.toml` |
+| `make layout-plot` | writes the picture `doc/layout.png` of the drawn core |
 
 ## 5 Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the module netlist `kurtau_analog.spice` |
+| `layout/` | the Magic script that draws the core |
 | `rtl/` | the sequencer `kurtau_seq.sv` and its d_cosim wrapper |
 | `benches/` | ngspice testbenches (module, stability, startup, powerdown) |
 | `kurtau/` | firmware arithmetic, waveform measurements, nominal constants |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | Python tests, the Icarus testbench, and test inputs in `tests/cases/` |
 | `doc/` | design review, design notes and recorded runs |
+
+## 6 Core layout
+
+The oscillator core is drawn by a Magic script from the kit's device
+generators. The code-64 replicas share one array of 128 units of 5 um x 5 um
+in columns ABBA, inside a ring of dummy units on vss. Below it, the 24 gate
+capacitors of the two references stand in one row in ABBA order with a dummy
+at each end, and their hold resistors stand at the ends of the row. A channel
+of metal 2 tracks separates the row from the switch strip, in which the
+devices of the two paths are mirrored about the centre line, and the ring
+resistors, with the inverter's input and feedback strings interleaved, are
+placed below the strip.
+
+![kurtau_core](doc/layout.png)
+
+The table below gives the figures of `make layout` at the typical corner.
+The path capacitances come from the core testbench on the extracted netlist.
+
+| Item | Value |
+|---|---|
+| cell | 351 um x 292 um |
+| DRC, kit's KLayout deck and Magic's full rules | no violation |
+| LVS | 286 devices and 21 ports match |
+| MOS path, MIM path | 3.413 pF, 3.487 pF |
+| path capacitance ratio | 0.979 |
+| o1 to vg1, o2 to vg2 | 3.75 fF each |
+| o1 to the second replica's plate, o2 to the first | 3.5 fF, 3.2 fF |
+| o1 and o2 to m1, m2, c1, c2 | none extracted |
+
+Magic extracts metal 4 over the capm plate as capacitance between the two
+plates, because capm lies on a plane of its own that does not shield metal 3.
+The replica units therefore contact their top plates with the narrowest
+strip that the generator draws, and the extracted capacitance from o1 to the
+first replica's own plate node is still 67 fF (68 fF for o2), about 0.8 fF a
+unit. With the generator's full contact it was 185 fF, and the ratio 0.950.
+
