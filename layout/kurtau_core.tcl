@@ -727,16 +727,16 @@ proc capat {name side strip y} {
     set x [expr {$strip - $a + 0.26}]
     place sky130_fd_pr__cap_mim_m3_1 $name [list w $side l $side] $x $y 0 0 top
     identity
-    list $x [expr {$x - 0.73}] [expr {$y - $side / 2.0 - 0.2}]
+    list [expr {$x - 0.73}] [expr {$y - $side / 2.0 - 0.2}]
 }
 
 lassign [dict get $ends in3] x y
-lassign [capat xc3 14 $x $cap_top] c3x c3plate c3y
+lassign [capat xc3 14 $x $cap_top] c3plate c3y
 stack $x $y m1 m4
 vwire m4 $x $y [expr {$cap_top - 0.5}] 0.5
 
 lassign [dict get $ends o3] x y
-lassign [capat xc4 18.3 $x $cap_top] c4x c4plate c4y
+set c4plate [lindex [capat xc4 18.3 $x $cap_top] 0]
 stack $x $y m1 m4
 vwire m4 $x $y [expr {$cap_top - 0.5}] 0.5
 set o3_x $x
