@@ -11,7 +11,7 @@ export PYTHONPATH := $(CURDIR)
 
 include rtl/Makefile.inc
 
-.PHONY: all rtl typ corners mc nominal test signoff layout layout-plot clean
+.PHONY: all rtl typ corners mc nominal test signoff gds layout layout-plot clean
 
 all: rtl
 
@@ -59,6 +59,8 @@ $(CORE): layout/kurtau_core.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(@D)/magic.log 2>&1
 	@test -f $@ || { tail -20 $(@D)/magic.log; exit 1; }
 	@grep written $(@D)/magic.log
+
+gds: $(CORE)
 
 layout: $(CORE)
 	$(SIGNOFF) run -j $(JOBS) signoff/kurtau_core.toml

@@ -361,12 +361,12 @@ set centre {
     {xpdp  pfet_01v8 1    0.15 1 pd_n pd vdd vdd}
     {xlpdn nfet_01v8 0.42 0.15 1 ilim pd vss {}}
     {xlpdp pfet_01v8 0.42 0.15 1 lpg pd_n vdd vdd}
-    {xlpdk nfet_01v8 0.42 0.15 1 knee pd vss {}}
+    {xlpdk pfet_01v8 0.42 0.15 1 knee pd_n vdd vdd}
     {xfoot nfet_01v8 2    0.15 1 foot pd_n vss {}}
     {xld   nfet_01v8 2    2    8 ilim ilim vss {}}
     {xlna  nfet_01v8 2    2    1 lpg ilim vss {}}
-    {xlpd  pfet_01v8 16   8    1 lpg lpg vdd vdd}
-    {xlpa  pfet_01v8 16   8    1 knee lpg vdd vdd}
+    {xlpd  pfet_01v8 8    4    1 lpg lpg vdd vdd}
+    {xlpa  pfet_01v8 8    4    1 knee lpg vdd vdd}
     {xlr   nfet_01v8 9.5  3    10 knee knee ref {}}
 }
 
@@ -633,20 +633,20 @@ hwire m4 $bot_bus(2) [expr {$first2 + $half + 0.73 + 0.65 - 0.8}] [expr {$out_li
 # ------------------------------------------------------------------------------
 # Ring resistors
 # ------------------------------------------------------------------------------
-# 55 equal segments of 1.41 um x 43.45 um in one guard ring: a dummy, the
+# 54 equal segments of 1.41 um x 43.45 um in one guard ring: a dummy, the
 # inverter's input and feedback strings interleaved, r1, r2, the limiter tap
 # and a dummy. A string's links alternate between the two ends. Neighbouring
 # pads are joined in metal 1. The interleaved strings skip a pad, so they are
 # joined in metal 2, the input string below the pad centre and the feedback
 # string above it.
 
-set params {w 1.41 l 43.45 nx 55 guard 1 viagt 100 viagb 100}
+set params {w 1.41 l 43.45 nx 54 guard 1 viagt 100 viagb 100}
 set box [place sky130_fd_pr__res_high_po_1p41 xring $params $axis [expr {$strip_y - 4.0}] 0 0 top]
 lassign $::frame rx ry
 identity
 set res_bottom [lindex $box 1]
 set pad 22.7225
-proc padx {k} { expr {$::rx + ($k - 27) * 1.89} }
+proc padx {k} { expr {$::rx + ($k - 26.5) * 1.89} }
 proc pady {side} { expr {$side eq "top" ? $::ry + $::pad : $::ry - $::pad} }
 
 proc chain {positions start nodes {lane 0}} {
@@ -694,10 +694,10 @@ set ends [dict merge $ends [chain [range 2 18 2] top [concat vg3 [names r4 1 8] 
 set vg3_feedback [dict get $ends vg3]
 set ends [dict merge $ends [chain [range 19 27] bottom [concat in1 [names r1 1 8] vg1]]]
 set ends [dict merge $ends [chain [range 28 36] bottom [concat in2 [names r2 1 8] vg2]]]
-set ends [dict merge $ends [chain [range 37 53] bottom [concat park ref [names rt 1 15] foot]]]
+set ends [dict merge $ends [chain [range 37 52] bottom [concat park ref [names rt 1 14] foot]]]
 
 # dummies to the guard ring
-foreach k {0 54} {
+foreach k {0 53} {
     foreach side {top bottom} {
         set y [pady $side]
         set edge [expr {$side eq "top" ? [lindex $box 3] - 0.2 : [lindex $box 1] + 0.2}]
