@@ -21,24 +21,24 @@ rtl: build/rtl/kurtau_seq_cosim.vvp
 # Module runs
 # ------------------------------------------------------------------------------
 
-typ: rtl
+typ: rtl gds
 	$(SIGNOFF) sim $(CONFIG) module --corner tt --samples 0
 	@$(PYTHON) tools/show_run.py build/signoff/kurtau.sim.module/spec/module/tt
 
-CORNERS_RUN := $(SIGNOFF) sim $(CONFIG) module --corner tt,ss_cold,ff_hot --samples 0
+CORNERS_RUN := $(SIGNOFF) sim $(CONFIG) module --corner tt,ss_cold,ff_hot,ss_cold_low_rc --samples 0
 MC_RUN      := $(SIGNOFF) sim $(CONFIG) module --corner tt,ss_cold,ff_hot --samples 10
 
-corners: rtl
+corners: rtl gds
 	@mkdir -p $(RECORDS)
 	{ echo "make corners ($(CORNERS_RUN))"; echo; $(CORNERS_RUN); } | tee $(RECORDS)/corners.txt
 
-mc: rtl
+mc: rtl gds
 	@mkdir -p $(RECORDS)
 	{ echo "make mc ($(MC_RUN))"; echo; $(MC_RUN); } | tee $(RECORDS)/mc.txt
 
 # The typical run misses its firmware rows until the constants exist, so its
 # exit status is left to the generator, which fails on any missing figure.
-nominal: rtl
+nominal: rtl gds
 	-$(SIGNOFF) sim $(CONFIG) module --corner tt --samples 0
 	$(PYTHON) tools/nominal.py build/signoff/kurtau.sim.module/spec/module/tt kurtau/nominal.py
 
@@ -75,7 +75,7 @@ layout-plot: $(CORE)
 test: rtl test-seq
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl gds
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

@@ -115,3 +115,63 @@ The ring then had less lag and so less growth, and one ss_cold mismatch
 sample fell to 117 mV at the start of the MIM count. The limiter's tap was
 raised from 9% to 10% of park, which lifts the amplitude by about 8 mV at
 every corner.
+
+10. Ring damped at slow transistors with low-R passives
+-------------------------------------------------------
+
+At ss, 1.62 V and 0 C with low-R, low-C passives the ring decayed from its
+kick through both counts, to 44 mV at the start of the MOS count and 17 mV at
+the MIM count, and the integrator loops had 46.5 and 49.5 degrees
+(``doc/records/crossings_3c4f8de.txt``). Each path gate to a virtual ground is
+a phase lead of Rsw/R in its integrator, against 40 mrad of designed lag in
+the inverter, and it is a pole with the virtual ground's capacitance in the
+OTA's own loop. The gate's nfet sees only 0.72 V of drive there, and R is at
+its low corner. The gates to vg1 and vg2 are now five times wider, and the
+inverter's feedback capacitor is 0.28 pF larger than its input one, for
+80 mrad of lag, so that the growth stays large against every term that moves
+with the corner. The same crossing now starts the counts at 137 and 142 mV,
+and its integrator loops have 59.8 and 59.5 degrees
+(``doc/records/crossings.txt``).
+
+11. Amplitude spread over corners and crossings
+-----------------------------------------------
+
+Before the fixes of note 10 the crossings started their counts at 17 to
+206 mV (``doc/records/crossings_3c4f8de.txt``). Once the ring grew at every
+crossing, exploratory runs of the analog module alone, which were not kept,
+still gave 96 to 181 mV over the corners and crossings, against 150 mV +-20%.
+Three causes were found. The limiter ran in
+moderate inversion at the peaks, so the amplitude moved by some 60 mV for
+each e-fold of growth. Its reference current came from the beta multiplier,
+which goes as 1/R^2 while the loss that the limiter must supply goes as 1/R,
+so the amplitude followed the resistor corner. The knee, within 0.15 V of the
+supply at 1.62 V, left the pfet mirror that feeds it near triode, and with
+drain-induced barrier lowering the replica got up to 40% less than its share
+at the fs corner. The limiter devices are now eight times wider and the replica runs at
+an eighth of the current, so the peaks stay in weak inversion (about 26 mV for
+each e-fold). The reference is (vdd - Vgs)/R from a res_high_po in the bias
+cell, and the pfet mirror is long. The hold resistor of each MOS reference is
+twice as long, which halves the lag that only the MOS path carries. Over the
+crossings the counts now start at 130 to 169 mV (``doc/records/crossings.txt``).
+
+12. Park buffer margin lost to wider park gates
+-----------------------------------------------
+
+With the gates to park widened along with those to the virtual grounds, the
+park buffer drove the parked elements' 2 x 3.4 pF with less series
+resistance, and its loop fell to 53 degrees at ff_hot (stability testbench,
+schematic). The gates to park only hold the parked element's plate, so they
+keep their original size, and their 1.2 kOhm isolates the buffer again. The
+buffer has at least 64 degrees at every corner and crossing.
+
+13. Ring kicked before the limiter had its knee
+-----------------------------------------------
+
+The knee node carries some 3 pF of gates and was pulled to vss in power-down.
+After release, the replica's 0.25 uA took 8 us to charge it, so the kick at
+6 us found no limiter, and the ring overshot to about twice its amplitude. At
+fs, 1.62 V and 0 C with high-R, high-C passives the amplitude 12 us after pd
+was still 9.3% above its final value, against the 10% limit. The knee is now
+held at vdd in power-down, and the replica pulls it down within 2 us. The
+largest start-up error over the corners and crossings is now -1.8%
+(``doc/records/crossings.txt``).
