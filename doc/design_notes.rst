@@ -175,3 +175,30 @@ was still 9.3% above its final value, against the 10% limit. The knee is now
 held at vdd in power-down, and the replica pulls it down within 2 us. The
 largest start-up error over the corners and crossings is now -1.8%
 (``doc/records/crossings.txt``).
+
+14. Path capacitance ratio of the drawn core at 0.95
+----------------------------------------------------
+
+The first drawn core gave a path capacitance ratio of 0.9499 on its extracted
+netlist, against 0.95 to 1.05. Magic puts capm on a plane of its own, so it
+does not screen metal 4 from metal 3, and it counted the top-plate contact of
+each replica unit as 2.6 fF of coupling to the unit's own bottom plate, 185 fF
+on each replica. The top plates are now contacted at the generator's minimum
+width (ccov 7) and joined by strips of that width, which leaves 0.8 fF a unit.
+The ratio is 0.979 (``signoff run signoff/kurtau_core.toml``). The rest is in
+parallel with the replica, as it will be on every unit of the bank, and the
+nominal counts take it in.
+
+15. Slips of the layout script
+------------------------------
+
+DRC found the generators' unconnected gate pads below the metal 1 minimum area
+and a 0.05 um gap between the metal of neighbouring guard rings in the
+reference row. Each device now gets a metal 1 bar over those pads, and a metal
+1 rail runs along the row's shared ring. LVS found a hold resistor open,
+because Magic writes no via2 or via3 cut whose edges fall off the 10 nm grid,
+so every via centre is snapped to it. It also found ports missing where a
+label sat on metal that existed only inside a generator cell, so each label
+now stands on a square of metal in the top cell. A Tcl procedure named
+``port`` had replaced Magic's own command and lost every port, and is now
+named ``pinlabel``.

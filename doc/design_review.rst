@@ -8,10 +8,12 @@ Design review
 1. Findings
 -----------
 
-The plan was reviewed twice before the circuits were drawn. The table keeps
-each finding with its failing case, its severity, the fix, and the testbench,
-row or run that now covers it. Where the part that would cover a finding is
-not built yet, the row says so, and the part stands in ``signoff/pending``.
+The plan was reviewed twice before the circuits were drawn, and the design as
+built was reviewed once more before the core was laid out (findings 12 to 18).
+The table keeps each finding with its failing case, its severity, the fix, and
+the testbench, row or run that now covers it. Where the part that would cover
+a finding is not built yet, the row says so, and the part stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -115,3 +117,75 @@ not built yet, the row says so, and the part stands in ``signoff/pending``.
        counts MSB first, and even parity over all 24 bits before it.
        ``parse()`` is to be tested on a record shifted out of the RTL.
      - not built yet (pending ``test-mode-record``).
+   * - 12
+     - At ss, 1.62 V, 0 C with low-R, low-C passives the ring decayed from its
+       kick (44 and 17 mV at the count starts), and the integrator loops had
+       46.5 and 49.5 degrees.
+     - high
+     - The gates to the virtual grounds are five times wider, the inverter's
+       designed lag is doubled, the limiter runs in weak inversion from a
+       1/R reference current, and the hold resistor is twice as long (design
+       notes 10 to 13). The counts now start at 130 to 169 mV over eleven
+       crossings, with at least 59.5 degrees in every integrator loop.
+     - crossing records ``doc/records/crossings_3c4f8de.txt`` (before) and
+       ``doc/records/crossings.txt`` (after), of the module, stability,
+       start-up and power-down testbenches at each crossing; that crossing
+       is the fourth corner ``ss_cold_low_rc`` of ``signoff/kurtau.toml``,
+       where every row without a corner list runs in CI.
+   * - 13
+     - The ring and tap resistors were res_high_po at 1 um, a width that
+       Magic's generators cannot draw.
+     - high
+     - Every res_high_po of the core is a unit of 1.41 um x 43.45 um
+       (10.27 kOhm), nine to a ring resistor and sixteen in the limiter tap,
+       and the hold resistors are 0.35 um wide. Corners and crossings were
+       rerun.
+     - LVS of the drawn core (``signoff/kurtau_core.toml``, check lvs).
+   * - 14
+     - The module testbench probed ``xdut.xcore.xmos1.mid``, a net that the
+       flat extracted core no longer has, so every module run would stop.
+     - high
+     - The middle nodes are ports ``mid1`` and ``mid2`` of kurtau_core,
+       labelled in the layout and probed one level up (``v(xdut.mid1)``).
+     - module and extracted testbenches on the drawn core at every corner in
+       CI, which print ``mid_mv``.
+   * - 15
+     - kurtau_cmos and kurtau_cmim kept estimated wire capacitors, which fail
+       LVS once the schematic is flattened.
+     - high
+     - kurtau_core, kurtau_cmos and kurtau_cmim carry no estimated load; the
+       drawn core's parasitics come from extraction. ``make nominal`` was
+       rerun on the extracted typical run.
+     - LVS of the drawn core (``signoff/kurtau_core.toml``).
+   * - 16
+     - A model that finds the frequency from the phase condition of the
+       ring's loop gain finds no root near 500 kHz.
+     - high
+     - Not built yet: the model must solve L(jw, G) = 1 for the frequency and
+       the limiter conductance together.
+     - not built yet (pending ``model``).
+   * - 17
+     - Quantization and path-asymmetric parasitics of the drawn core can use
+       up the model's 1.0%.
+     - medium
+     - Each path's capacitance between o1 and vg1 is measured on the drawn
+       core. Extracted, the MOS path is 3.413 pF and the MIM path 3.487 pF
+       (ratio 0.979). The replica's plate node couples 67 fF to its own
+       output and the reference's middle node 58 fF, each in parallel with
+       its own element. o1 and o2 couple 3.1 fF to their own virtual
+       grounds and nothing to m1, m2, c1 or c2. The model part is not built
+       yet.
+     - row ``path_capacitance_ratio`` of ``signoff/kurtau_core.toml`` (core
+       testbench on the extracted netlist); the model's use of these figures
+       is pending (``model``).
+   * - 18
+     - With every module row on the drawn core, the tracking budget was not
+       redone, and CI grows towards 190 core-minutes.
+     - medium
+     - The faults are aimed at short checks (the power-down testbench at
+       ff_hot, LVS of the core). The tracking rows run on the extracted core
+       at four corners.
+     - rows ``tracking_corners`` and ``tracking_mismatch`` on the extracted
+       core; the time of one extracted module run and of the whole CI run
+       (Recorded runs, section 4).
+
