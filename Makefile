@@ -62,8 +62,9 @@ $(CORE): layout/kurtau_core.tcl
 
 gds: $(CORE)
 
-layout: $(CORE)
+layout: rtl $(CORE)
 	$(SIGNOFF) run -j $(JOBS) signoff/kurtau_core.toml
+	$(SIGNOFF) sim $(CONFIG) extracted --corner tt --samples 0
 
 layout-plot: $(CORE)
 	$(PYTHON) tools/plot_layout.py $(CORE) doc/layout.png

@@ -185,7 +185,7 @@ does not screen metal 4 from metal 3, and it counted the top-plate contact of
 each replica unit as 2.6 fF of coupling to the unit's own bottom plate, 185 fF
 on each replica. The top plates are now contacted at the generator's minimum
 width (ccov 7) and joined by strips of that width, which leaves 0.8 fF a unit.
-The ratio is 0.979 (``signoff run signoff/kurtau_core.toml``). The rest is in
+The ratio is 0.986 (``signoff run signoff/kurtau_core.toml``). The rest is in
 parallel with the replica, as it will be on every unit of the bank, and the
 nominal counts take it in.
 

@@ -69,7 +69,7 @@ a finding is not built yet, the row says so, and the part stands in
        through the module's kit buffers at the end of the ramp, with the
        sequencer's timing.
      - start-up testbench at both ramps and every corner; one recorded run
-       with pd low during the ramp (Recorded runs, section 3).
+       with pd low during the ramp (Recorded runs, section 4).
    * - 6
      - A dead oscillator gave a plausible code, and a long MIM period wrapped
        the 10-bit counter.
@@ -90,8 +90,9 @@ a finding is not built yet, the row says so, and the part stands in
      - CI run time was underestimated once the core is extracted.
      - medium
      - The module transient stops at 72 us.
-     - recorded CPU times (Recorded runs, section 4): 110 s for the module
-       at ss_cold and 75 s for the 100 us start-up run.
+     - recorded CPU times (Recorded runs, section 5): 71 s for the module
+       at ss_cold on the extracted core and 43 s for the 100 us start-up
+       run.
    * - 9
      - The logic's own current is outside ``idd_meas_ua``.
      - low
@@ -169,8 +170,8 @@ a finding is not built yet, the row says so, and the part stands in
        up the model's 1.0%.
      - medium
      - Each path's capacitance between o1 and vg1 is measured on the drawn
-       core. Extracted, the MOS path is 3.413 pF and the MIM path 3.487 pF
-       (ratio 0.979). The replica's plate node couples 67 fF to its own
+       core. Extracted, the MOS path is 3.426 pF and the MIM path 3.473 pF
+       (ratio 0.986). The replica's plate node couples 67 fF to its own
        output and the reference's middle node 58 fF, each in parallel with
        its own element. o1 and o2 couple 3.1 fF to their own virtual
        grounds and nothing to m1, m2, c1 or c2. The model part is not built
@@ -183,9 +184,11 @@ a finding is not built yet, the row says so, and the part stands in
        redone, and CI grows towards 190 core-minutes.
      - medium
      - The faults are aimed at short checks (the power-down testbench at
-       ff_hot, LVS of the core). The tracking rows run on the extracted core
-       at four corners.
+       ff_hot, LVS of the core). The tracking rows run on the extracted core,
+       at four corners with nominal devices and at the three locked corners
+       with mismatch, where the worst error is 0.92%. The whole sign-off of
+       the module took 97 core-minutes.
      - rows ``tracking_corners`` and ``tracking_mismatch`` on the extracted
-       core; the time of one extracted module run and of the whole CI run
-       (Recorded runs, section 4).
+       core; the time of one extracted module run and of the whole
+       sign-off run (Recorded runs, section 5).
 

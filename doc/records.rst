@@ -1,19 +1,22 @@
 .. ==============================================================================
-.. records.rst : recorded runs of the module, start-up and CPU time
+.. records.rst : recorded runs of the module, crossings, layout and CPU time
 .. ==============================================================================
 
 Recorded runs
 =============
 
-Every figure here comes from the schematic, with estimated wire loads and no
-extracted layout. The raw output of each run is kept beside this file in
-``doc/records/``, and its first line is the command that made it.
+Unless a section says otherwise, every figure here comes from runs in which
+kurtau_core is simulated from its extracted layout (C only, from Magic) and
+every other block from its schematic with estimated wire loads. The raw
+output of each run is kept beside this file in ``doc/records/``, and its first
+line is the command that made it.
 
 1. Module over the corners
 --------------------------
 
-``make corners`` ran the module testbench once at each corner, with nominal
-devices (``doc/records/corners.txt``). The table gives its figures.
+``make corners`` ran the module testbench once at each of the four corners,
+with nominal devices (``doc/records/corners.txt``). The table gives its
+figures.
 
 .. list-table::
    :header-rows: 1
@@ -22,100 +25,153 @@ devices (``doc/records/corners.txt``). The table gives its figures.
      - tt
      - ss_cold
      - ff_hot
+     - ss_cold_low_rc
    * - count_mos, count_mim
-     - 513, 512
-     - 561, 658
-     - 457, 389
+     - 517, 525
+     - 571, 676
+     - 459, 398
+     - 423, 377
    * - lambda, code (N = 64)
-     - 1.0010, 64
-     - 0.8518, 55
-     - 1.1737, 75
+     - 1.0002, 64
+     - 0.8579, 55
+     - 1.1713, 75
+     - 1.1396, 73
    * - track_err_pct
      - 0.000
-     - 0.885
-     - -0.509
+     - 0.903
+     - -0.527
+     - -0.758
    * - abs_err_pct
      - 0.000
      - -0.613
      - 0.485
+     - -2.196
    * - lambda_err_pct
-     - 0.098
-     - -0.010
-     - -0.358
+     - 0.019
+     - 0.731
+     - -0.573
+     - -0.847
    * - t_valid_us
-     - 53.2
-     - 61.5
-     - 47.3
+     - 54.0
+     - 60.5
+     - 47.7
+     - 44.9
    * - idd_meas_ua
-     - 584
-     - 439
-     - 842
+     - 578
+     - 434
+     - 835
+     - 675
    * - amplitude at the MOS and MIM count starts, mV
-     - 174, 165
-     - 146, 136
-     - 166, 164
+     - 155, 149
+     - 154, 141
+     - 157, 159
+     - 138, 143
    * - middle node over the first counted cycle, mV
-     - 1.1
-     - 0.4
-     - 0.9
+     - 2.2
+     - 2.5
+     - 1.7
+     - 1.3
 
 ``signoff sim --corner`` holds every row at every corner that it is given, so
-the record marks two rows as missed at the extremes that the specification
-holds at the typical corner alone: count_ratio_typ (1.175 at ff_hot) and
-supply_current_measuring (842 uA at ff_hot). Both are met at tt, which is
-where the specification sets them.
+the record marks two rows as missed at corners where the specification does
+not set them: count_ratio_typ (0.845 at ss_cold) and supply_current_measuring
+(835 uA at ff_hot). Both are met at tt, which is where the specification sets
+them. At tt the MIM count is 1.6% above the MOS count, because the drawn
+replica carries more parasitic capacitance than the drawn reference (section
+7); the nominal counts take this in.
 
 2. Module with mismatch
 -----------------------
 
-``make mc`` ran 10 fixed-seed mismatch samples at each corner
-(``doc/records/mc.txt``). The codes were 64 at tt, 54 or 55 at ss_cold and
-75 at ff_hot, and the tracking error stayed between -0.935% and 0.905%. The
-counts spread by about 1 count (one sigma), and lambda_err_pct ranged from
--0.37% to 0.19%. The absolute error (a stretch row) reached -2.41% in the
-ss_cold sample whose code fell to 54. The amplitude stayed between 125 and
-175 mV, inside the plan's 120 to 180 mV, with its lowest values at the start
-of the MIM count at ss_cold. The measuring current at tt ranged from 578 to
-646 uA.
+``make mc`` ran 10 fixed-seed mismatch samples at each locked corner
+(``doc/records/mc.txt``). The codes were 64 at tt, 55 at ss_cold and 75 at
+ff_hot in every sample, and the tracking error stayed between -0.533% and
+0.922%. The counts spread by about 0.5 count (one sigma), and lambda_err_pct
+ranged from -0.820% to 0.901%. The absolute error (a stretch row) stayed
+between -0.620% and 0.504%. The amplitude at the count starts stayed between
+137 and 164 mV, with a sigma of 3.5 mV at each corner. The measuring current
+at tt ranged from 561 to 605 uA.
 
-3. Start-up with pd low during the ramp
+3. Crossings
+------------
+
+The module, stability, start-up and power-down testbenches were run once at
+each of eleven crossings, outside CI, with the core simulated from its
+schematic. ``doc/records/crossings_3c4f8de.txt`` holds the runs of the design
+before the fixes of design notes 10 to 13, and ``doc/records/crossings.txt``
+those after them. The table gives the worst figure over the crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - before
+     - after
+   * - amplitude at the count starts, mV
+     - 17 to 206
+     - 130 to 169
+   * - integrator phase margin, deg
+     - 46.5
+     - 59.5
+   * - park buffer phase margin, deg
+     - 64.9
+     - 64.0
+   * - amp_err_pct, both ramps
+     - +156
+     - -1.8
+   * - track_err_pct
+     - -0.89 to 1.06
+     - -1.08 to 1.23
+   * - t_valid_us
+     - 63.5
+     - 63.5
+   * - idd_pd_ua
+     - 0.091
+     - 0.091
+
+The worst crossing of the review, ss at 1.62 V and 0 C with low-R, low-C
+passives, has the lowest integrator margin after the fixes too, and it is the
+fourth corner ss_cold_low_rc of ``signoff/kurtau.toml``.
+
+4. Start-up with pd low during the ramp
 ---------------------------------------
 
 The start-up testbench was run once with pd held low through the supply ramp
 (``doc/records/startup_pd_low.txt``, parameter pdhold = 0), so bias and vcm
 must start without the release of pd. Times count from the end of the ramp.
-With the 100 us ramp, the bias had settled within 5% before the ramp ended at
-every corner. With the 1 us ramp it settled 0.71 to 0.86 us after it. The
+With the 100 us ramp the bias had settled within 5% before the ramp ended at
+every corner. With the 1 us ramp it settled 0.68 to 0.82 us after it. The
 oscillator started from the kick with the sequencer's timing and was within
-3.8% of its final amplitude 12 us after the ramp.
+0.7% of its final amplitude 12 us after the ramp.
 
-4. CPU time
+5. CPU time
 -----------
 
 The table gives the time of one ngspice run of one core, measured by the
-shell around ``signoff sim`` (``doc/records/cpu_time.txt``). The two runs
-went at once, beside a third, on an 8-core machine.
+shell around ``signoff sim`` (``doc/records/cpu_time.txt``). The two runs went
+at once on an 8-core machine with nothing else running.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
      - User time
-   * - module testbench at ss_cold, 72 us with the sequencer in d_cosim
-     - 110 s
+   * - module testbench at ss_cold, 72 us, extracted core, sequencer in d_cosim
+     - 71 s
    * - start-up testbench at ss_cold, 100 us ramp and 30 us after it
-     - 75 s
+     - 43 s
 
-The whole ``signoff run -j 8 signoff/kurtau.toml`` took 13 minutes 36 s on 8 cores,
-with 100 minutes of CPU time.
+The whole ``signoff run -j 8 signoff/kurtau.toml`` took 12 minutes 59 s on 8
+cores, with 97 minutes of CPU time, and ``signoff run signoff/kurtau_core.toml``
+took 18 s. On 2 cores the same work would take about 50 minutes.
 
-5. Stability
+6. Stability
 ------------
 
-The stability testbench was run at each corner
-(``doc/records/stability.txt``). Each loop is measured with the ring opened at
-one resistor and every load kept, on both paths for the integrators. The
-table gives the worst of each figure over the paths.
+The stability testbench was run at each corner (``doc/records/stability.txt``).
+Each loop is measured with the ring opened at one resistor and every load
+kept, on both paths for the integrators. The table gives the worst of each
+figure over the paths.
 
 .. list-table::
    :header-rows: 1
@@ -124,36 +180,47 @@ table gives the worst of each figure over the paths.
      - tt
      - ss_cold
      - ff_hot
+     - ss_cold_low_rc
    * - phase margin, first and second integrator, deg
-     - 65.0, 66.1
-     - 61.3, 65.0
-     - 63.9, 63.9
+     - 69.7, 68.5
+     - 70.7, 70.5
+     - 66.7, 65.2
+     - 58.3, 57.9
    * - phase margin, inverter and park buffer, deg
-     - 94.9, 72.0
-     - 95.4, 86.7
-     - 94.0, 64.1
-   * - unity-gain frequency of the integrator loops, MHz
-     - 22.7 to 39.2
-     - 18.3 to 33.1
-     - 28.5 to 45.3
+     - 96.4, 71.1
+     - 97.0, 85.5
+     - 95.5, 63.4
+     - 94.2, 85.2
    * - integrator OTA open-loop GBW on the core's load (ota_gbw_mhz), MHz
-     - 55.4
-     - 41.7
-     - 72.5
+     - 55.3
+     - 41.6
+     - 72.4
+     - 73.3
 
-The integrator loops cross over lower on the MOS path, where the reference's
-middle node adds its junction capacitance to the output's load and lowers
-the feedback factor.
+The extracted core lowers the integrator margins at ss_cold_low_rc by about
+1.6 degrees against the schematic (59.5 degrees in ``doc/records/crossings.txt``).
 
-6. Waveforms of the typical run
+7. Core layout
+--------------
+
+``signoff run signoff/kurtau_core.toml`` on the GDS of ``make gds`` found no
+DRC violation in the kit's KLayout deck or in Magic's full rules, and matched
+285 devices and 21 ports in LVS. The cell is 343 um x 286 um (98,092 um2).
+On the extracted netlist at tt, the core testbench gives 3.426 pF between o1
+and vg1 on the MOS path and 3.473 pF on the MIM path, a ratio of 0.986. The
+extracted coupling from o1 and o2 is 3.1 fF to their own virtual grounds,
+none to m1, m2, c1 or c2, 67 and 68 fF to their own replica's plate node, and
+58 and 59 fF to their own reference's middle node. The last two lie in
+parallel with their own elements. ``doc/layout.png`` was made by
+``tools/plot_layout.py`` (``make layout-plot``).
+
+8. Waveforms of the typical run
 -------------------------------
 
 ``doc/typ_waveforms.png`` was made by ``tools/plot_typ.py`` from the run of
 ``make typ``. It was read for the start, the counted windows and the path
 change. The outputs wait at vcm while clamp is high, and the kick 6 us after
-pd starts the ring at 146 mV. The amplitude reaches 169 mV by 13 us and
-holds at 174 mV through the MOS count. At the path change (33.6 us) the
-outputs show no step. The amplitude eases to 167 mV over the 2 discarded
-cycles and to 161 mV by the end of the MIM count. The middle node of the
-reference swings about +-60 mV around vss, with a mean within 4 mV of it
-over each cycle.
+pd starts the ring at 144 mV. The amplitude reaches 154 mV by 10 us and
+holds at 155 mV through the MOS count. At the path change (34.0 us) the
+outputs show no step, and the amplitude settles to 149 mV on the MIM path.
+The middle node of the reference swings from -59 to +65 mV around vss.

@@ -33,12 +33,15 @@ where N is the bank code that the front end wants at the typical corner.
 
 The table below is the specification table (`build/signoff/kurtau/spec/table.md`)
 of `signoff run -j 8 signoff/kurtau.toml` as `.ci/run` made it on a clean
-clone, where it ended SIGNOFF OPEN. Its figures come from the schematic with estimated wire loads,
-at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot
-(1.98 V, 70 C, low R and C), with 10 fixed-seed mismatch samples at each
-corner where a row asks for them. Only the oscillator core is drawn so far
-(section 6), and no figure in this table is from an extracted netlist. Rows
-that are not measured stand in `signoff/pending` with their reason.
+clone, where it ended SIGNOFF OPEN. In every row the oscillator core
+kurtau_core is simulated from its extracted layout (section 6), and every
+other block from its schematic with estimated wire loads. signoff calls such a
+figure "on the schematic", because not every block is drawn. The corners are
+tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C), ff_hot (1.98 V, 70 C,
+low R and C) and the project's own ss_cold_low_rc (ss, 1.62 V, 0 C, low R and
+C), the worst crossing, with 10 fixed-seed mismatch samples at each of the
+first three where a row asks for them. Rows that are not measured stand in
+`signoff/pending` with their reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -68,10 +71,11 @@ that are not measured stand in `signoff/pending` with their reason.
 
 ## 2 Set-up
 
-On a fresh machine of this kind, with ngspice, Icarus Verilog, the SKY130 kit
-under `$PDK_ROOT` and signoff installed, two commands do all set-up. The first
-installs the Python packages and runs the module at the typical corner, and
-prints both counts, lambda and the code. The second runs every test.
+On a fresh machine of this kind, with ngspice, Icarus Verilog, Magic, netgen,
+KLayout, the SKY130 kit under `$PDK_ROOT` and signoff installed, two commands
+do all set-up. The first installs the Python packages, draws the core, and
+runs the module at the typical corner on the extracted core, and prints both
+counts, lambda and the code. The second runs every test.
 
     python3 -m pip install -r requirements.txt && make typ
     make test
@@ -85,8 +89,9 @@ prints both counts, lambda and the code. The second runs every test.
 | SKY130 kit (sky130A, sky130_fd_pr, sky130_fd_sc_hd) under `$PDK_ROOT` | device models and the kit's standard-cell buffers |
 | Python 3.11 with NumPy, pytest and matplotlib | firmware arithmetic, waveform measurements, tests, the waveform plot |
 | signoff | the project's sign-off command (`signoff help`) |
-| Magic 8.3 with the kit's device generators | the core's layout script |
-| KLayout 0.30 Python module | the layout picture |
+| Magic 8.3 with the kit's device generators | the core's layout script, and through signoff its DRC and extraction |
+| netgen 1.5 | LVS of the core, through signoff |
+| KLayout 0.30 and its Python module | the kit's DRC deck through signoff, and the layout picture |
 
 signoff judges every row of the specification over the corners and mismatch.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. While parts
@@ -97,13 +102,14 @@ of the specification are still to be built, the run ends SIGNOFF OPEN, and
 
 | Target | What it does |
 |---|---|
-| `make typ` | module testbench at tt: counts, lambda, code |
-| `make corners` | module testbench at the three corners, recorded in `doc/records/corners.txt` |
-| `make mc` | the same with 10 mismatch samples at each corner, recorded in `doc/records/mc.txt` |
-| `make nominal` | writes the firmware constants `kurtau/nominal.py` from the typical run |
+| `make typ` | module testbench at tt on the extracted core: counts, lambda, code |
+| `make corners` | module testbench at the four corners, recorded in `doc/records/corners.txt` |
+| `make mc` | the same with 10 mismatch samples at each locked corner, recorded in `doc/records/mc.txt` |
+| `make nominal` | writes the firmware constants `kurtau/nominal.py` from the typical run on the extracted core |
 | `make test` | the sequencer's Icarus testbench and the Python tests |
 | `make signoff` | `signoff run signoff/kurtau.toml` |
-| `make layout` | draws the core into `build/layout/kurtau_core.gds` and runs `signoff run signoff/kurtau_core.toml` |
+| `make gds` | draws the core into `build/layout/kurtau_core.gds` (Magic, `layout/kurtau_core.tcl`) |
+| `make layout` | `make gds`, then `signoff run signoff/kurtau_core.toml` (DRC, LVS, extraction, the core's row) and the module testbench at tt on the extracted core |
 | `make layout-plot` | writes the picture `doc/layout.png` of the drawn core |
 
 ## 5 Layout of the repository
@@ -113,7 +119,7 @@ of the specification are still to be built, the run ends SIGNOFF OPEN, and
 | `spice/` | one hand-written subcircuit a block, and the module netlist `kurtau_analog.spice` |
 | `layout/` | the Magic script that draws the core |
 | `rtl/` | the sequencer `kurtau_seq.sv` and its d_cosim wrapper |
-| `benches/` | ngspice testbenches (module, stability, startup, powerdown) |
+| `benches/` | ngspice testbenches (module, stability, startup, powerdown, core) |
 | `kurtau/` | firmware arithmetic, waveform measurements, nominal constants |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | Python tests, the Icarus testbench, and test inputs in `tests/cases/` |
@@ -133,24 +139,27 @@ placed below the strip.
 
 ![kurtau_core](doc/layout.png)
 
-The table below gives the figures of `make layout` at the typical corner.
-The path capacitances come from the core testbench on the extracted netlist.
+The table below gives the figures of `signoff run signoff/kurtau_core.toml`,
+which ended SIGNOFF PASS. The path capacitances come from the core testbench
+on the extracted netlist at tt, and the couplings from that netlist.
 
 | Item | Value |
 |---|---|
-| cell | 351 um x 292 um |
+| cell | 343 um x 286 um |
 | DRC, kit's KLayout deck and Magic's full rules | no violation |
-| LVS | 286 devices and 21 ports match |
-| MOS path, MIM path | 3.413 pF, 3.487 pF |
-| path capacitance ratio | 0.979 |
-| o1 to vg1, o2 to vg2 | 3.75 fF each |
-| o1 to the second replica's plate, o2 to the first | 3.5 fF, 3.2 fF |
+| LVS | 285 devices and 21 ports match |
+| MOS path, MIM path, between o1 and vg1 at 500 kHz | 3.426 pF, 3.473 pF |
+| path capacitance ratio (0.95 to 1.05) | 0.986 |
+| o1 to vg1, o2 to vg2 | 3.1 fF each |
 | o1 and o2 to m1, m2, c1, c2 | none extracted |
+| o1 to its replica's plate node, o2 to its own | 67 fF, 68 fF |
+| o1 to its reference's middle node, o2 to its own | 58 fF, 59 fF |
 
-Magic extracts metal 4 over the capm plate as capacitance between the two
-plates, because capm lies on a plane of its own that does not shield metal 3.
-The replica units therefore contact their top plates with the narrowest
-strip that the generator draws, and the extracted capacitance from o1 to the
-first replica's own plate node is still 67 fF (68 fF for o2), about 0.8 fF a
-unit. With the generator's full contact it was 185 fF, and the ratio 0.950.
-
+The last two couplings lie in parallel with their own elements, so the
+nominal counts take them in, and they move lambda only by their share times
+the element's corner spread. Magic extracts metal 4 over a capm plate as
+capacitance between the two plates, because capm lies on a plane of its own
+that does not screen metal 3. The replica units therefore contact their top
+plates with the narrowest strip that the generator draws, about 0.8 fF of
+extracted coupling a unit. With the generator's full contact it was 2.6 fF a
+unit, and the path capacitance ratio 0.950.
