@@ -41,24 +41,25 @@ tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C), ff_hot (1.98 V, 70 C,
 low R and C) and the project's own ss_cold_low_rc (ss, 1.62 V, 0 C, low R and
 C), the worst crossing, with 10 fixed-seed mismatch samples at each of the
 first three where a row asks for them. Rows that are not measured stand in
-`signoff/pending` with their reason.
+`signoff/pending` with their reason. The same run of `.ci/run` took 10 min 43 s
+on 8 cores, with 77 minutes of CPU time.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| MOS count over MIM count, typical | at least 0.95, at most 1.05 | 1.002 |  | tt | 1.002 | 1.002 | met on the schematic |
-| bank at round(lambda x 64) against 64 typical units x Cmos/Cmos_nom, nominal devices | at least -2, at most 2 | 0.88517 | % | ss_cold | -0.50946 | 0.88517 | met on the schematic |
-| bank at round(lambda x 64) against 64 typical units x Cmos/Cmos_nom, with mismatch | at least -2, at most 2 | -0.93482 | % | ss_cold sample 2 | -0.93482 | 0.90549 | met on the schematic |
-| START to counts valid | at most 70 | 61.485 | us | ss_cold | 47.266 | 61.485 | met on the schematic |
-| supply current while measuring | at most 750 | 583.52 | uA | tt | 583.52 | 583.52 | met on the schematic |
-| bank at round(lambda x 64) against 64 typical units, reference spread included | at least -6, at most 6 | -2.4054 | % | ss_cold sample 2 | -2.4054 | 0.50453 | met on the schematic (stretch) |
-| lambda from counts against lambda from ac capacitances, extracted core | at least -1.5, at most 1.5 |  | % |  |  |  | not measured |
-| phase margin, first integrator OTA with its load, both paths | at least 55 | 61.29 | deg | ss_cold | 61.29 | 74.836 | met on the schematic |
-| phase margin, second integrator OTA with its load, both paths | at least 55 | 63.929 | deg | ff_hot | 63.929 | 78.165 | met on the schematic |
-| phase margin, inverter OTA with its load | at least 55 | 94.004 | deg | ff_hot | 94.004 | 95.438 | met on the schematic |
-| phase margin, park buffer OTA with its load | at least 55 | 64.148 | deg | ff_hot | 64.148 | 86.731 | met on the schematic |
-| bias current within 5% of final, after pd is released at the end of the supply ramp | at most 5 | 0.99378 | us | ss_cold tramp=1e-06 | 0.86363 | 0.99378 | met on the schematic |
-| oscillator amplitude 12 us after pd is released, against its final value | at least -10, at most 10 | -3.7897 | % | ff_hot tramp=1e-06 | -3.7897 | -1.4522 | met on the schematic |
-| analog power-down current | at most 1 | 0.091472 | uA | ff_hot | 0.091472 | 0.091472 | met on the schematic |
+| MOS count over MIM count, typical | at least 0.95, at most 1.05 | 0.98476 |  | tt | 0.98476 | 0.98476 | met on the schematic |
+| bank at round(lambda x 64) against 64 typical units x Cmos/Cmos_nom, nominal devices | at least -2, at most 2 | 0.90277 | % | ss_cold | -0.75782 | 0.90277 | met on the schematic |
+| bank at round(lambda x 64) against 64 typical units x Cmos/Cmos_nom, with mismatch | at least -2, at most 2 | 0.92245 | % | ss_cold sample 8 | -0.53342 | 0.92245 | met on the schematic |
+| START to counts valid | at most 70 | 60.454 | us | ss_cold | 44.922 | 60.454 | met on the schematic |
+| supply current while measuring | at most 750 | 577.88 | uA | tt | 577.88 | 577.88 | met on the schematic |
+| bank at round(lambda x 64) against 64 typical units, reference spread included | at least -6, at most 6 | -0.62 | % | ss_cold sample 4 | -0.62 | 0.50436 | met on the schematic (stretch) |
+| lambda from counts against lambda from ac capacitances, extracted core | at least -1.5, at most 1.5 | -0.84744 | % | ss_cold_low_rc | -0.84744 | 0.73057 | met on the schematic |
+| phase margin, first integrator OTA with its load, both paths | at least 55 | 58.255 | deg | ss_cold_low_rc | 58.255 | 81.89 | met on the schematic |
+| phase margin, second integrator OTA with its load, both paths | at least 55 | 57.942 | deg | ss_cold_low_rc | 57.942 | 81.145 | met on the schematic |
+| phase margin, inverter OTA with its load | at least 55 | 94.203 | deg | ss_cold_low_rc | 94.203 | 97.03 | met on the schematic |
+| phase margin, park buffer OTA with its load | at least 55 | 63.428 | deg | ff_hot | 63.428 | 85.5 | met on the schematic |
+| bias current within 5% of final, after pd is released at the end of the supply ramp | at most 5 | 0.95322 | us | ss_cold tramp=1e-06 | 0.82623 | 0.95322 | met on the schematic |
+| oscillator amplitude 12 us after pd is released, against its final value | at least -10, at most 10 | -0.62404 | % | ss_cold_low_rc tramp=0.0001 | -0.62404 | -0.081595 | met on the schematic |
+| analog power-down current | at most 1 | 0.091435 | uA | ff_hot | 0.091435 | 0.091435 | met on the schematic |
 | model count ratio against the transistor count ratio | at least -1, at most 1 |  | % |  |  |  | not measured |
 | worst tracking error over target codes 48 to 127, model | at least -2, at most 2 |  | % |  |  |  | not measured (stretch) |
 | failed checks of the self-checking sequencer bench | at most 0 |  |  |  |  |  | not measured |
