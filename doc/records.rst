@@ -163,7 +163,9 @@ at once on an 8-core machine with nothing else running.
 
 The whole ``signoff run -j 8 signoff/kurtau.toml`` took 12 minutes 59 s on 8
 cores, with 97 minutes of CPU time, and ``signoff run signoff/kurtau_core.toml``
-took 18 s. On 2 cores the same work would take about 50 minutes.
+took 18 s. The whole ``.ci/run`` on a clean clone, both configurations and
+the tests included, took 10 minutes 43 s on 8 cores with 77 minutes of CPU
+time. On 2 cores the same work would take about 40 to 50 minutes.
 
 6. Stability
 ------------
