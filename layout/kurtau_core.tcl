@@ -385,27 +385,26 @@ proc footprint {kind w l nf} {
     list $left $right
 }
 
+# devices side by side from x, each with its centre; the last entry is the end
+proc lineup {devices x} {
+    set placed {}
+    foreach device $devices {
+        lassign $device name kind w l nf
+        lassign [footprint $kind $w $l $nf] left right
+        set x [expr {$x + $::gap + $left}]
+        lappend placed [list $x $device]
+        set x [expr {$x + $right}]
+    }
+    lappend placed [expr {$x + $::gap}]
+}
+
 set strip_y 0.0
-set x 0.0
-set path1 {}
-foreach device [pathdevices 1] {
-    lassign $device name kind w l nf d g s b
-    lassign [footprint $kind $w $l $nf] left right
-    set x [expr {$x + $gap + $left}]
-    lappend path1 [list $x $device]
-    set x [expr {$x + $right}]
-}
-set centre_from [expr {$x + $gap}]
-set x $centre_from
-set centre_at {}
-foreach device $centre {
-    lassign $device name kind w l nf d g s b
-    lassign [footprint $kind $w $l $nf] left right
-    set x [expr {$x + $gap + $left}]
-    lappend centre_at [list $x $device]
-    set x [expr {$x + $right}]
-}
-set centre_to [expr {$x + $gap}]
+set path1 [lineup [pathdevices 1] 0.0]
+set centre_from [lindex $path1 end]
+set path1 [lrange $path1 0 end-1]
+set centre_at [lineup $centre $centre_from]
+set centre_to [lindex $centre_at end]
+set centre_at [lrange $centre_at 0 end-1]
 set axis [expr {($centre_from + $centre_to) / 2.0}]
 set strip_left 0.0
 set strip_right [expr {2 * $axis}]
