@@ -49,7 +49,6 @@ nominal: rtl gds
 MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE    := build/layout/kurtau_core.gds
-JOBS    ?= 3
 
 # Magic goes on after an error in a batch script, so the old GDS is removed
 # first and a missing one stops the build.
@@ -63,7 +62,7 @@ $(CORE): layout/kurtau_core.tcl
 gds: $(CORE)
 
 layout: rtl $(CORE)
-	$(SIGNOFF) run -j $(JOBS) signoff/kurtau_core.toml
+	$(SIGNOFF) run signoff/kurtau_core.toml
 	$(SIGNOFF) sim $(CONFIG) extracted --corner tt --samples 0
 
 layout-plot: $(CORE)

@@ -158,9 +158,5 @@ on the extracted netlist at tt, and the couplings from that netlist.
 
 The last two couplings lie in parallel with their own elements, so the
 nominal counts take them in, and they move lambda only by their share times
-the element's corner spread. Magic extracts metal 4 over a capm plate as
-capacitance between the two plates, because capm lies on a plane of its own
-that does not screen metal 3. The replica units therefore contact their top
-plates with the narrowest strip that the generator draws, about 0.8 fF of
-extracted coupling a unit. With the generator's full contact it was 2.6 fF a
-unit, and the path capacitance ratio 0.950.
+the element's corner spread. Design note 14 gives why the replica units
+contact their top plates at the narrowest width.
