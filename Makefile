@@ -11,7 +11,7 @@ export PYTHONPATH := $(CURDIR)
 
 include rtl/Makefile.inc
 
-.PHONY: all rtl typ corners mc nominal test signoff gds layout layout-plot clean
+.PHONY: all rtl typ corners mc nominal model test signoff gds layout layout-plot clean
 
 all: rtl
 
@@ -41,6 +41,18 @@ mc: rtl gds
 nominal: rtl gds
 	-$(SIGNOFF) sim $(CONFIG) module --corner tt --samples 0
 	$(PYTHON) tools/nominal.py build/signoff/kurtau.sim.module/spec/module/tt kurtau/nominal.py
+
+# ------------------------------------------------------------------------------
+# Behavioural model
+# ------------------------------------------------------------------------------
+
+MODEL_CORNERS := tt ss_cold ff_hot ss_cold_low_rc
+MODEL_RUN     := $(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ff_hot,ss_cold_low_rc -j 4
+
+model: rtl gds
+	@mkdir -p $(RECORDS)
+	{ echo "make model ($(MODEL_RUN))"; echo; $(MODEL_RUN); } | tee $(RECORDS)/model_bench.txt
+	$(PYTHON) tools/model_records.py build/signoff/kurtau.sim.model/spec/model $(MODEL_CORNERS)
 
 # ------------------------------------------------------------------------------
 # Layout

@@ -7,27 +7,7 @@ kurtau stability testbench: each OTA's own loop with the ring opened
 * ------------------------------------------------------------------------------
 * Opened ring
 * ------------------------------------------------------------------------------
-* One copy of the analog module for each loop. An output port pair (dN, oN)
-* is the OTA's output and the core's node, joined by each instance or split by
-* a probe. The ring is opened at one resistor by tying its input end to vcm.
-* 1 MOhm across each integrating capacitor sets the operating point of the
-* opened ring and loads nothing at the loops' crossover (a few MHz and up).
-* The pairs (nN, gN) are an integrator OTA's input and the core's virtual
-* ground, joined for a loop test and split for an open-loop gain.
-.subckt opened vdd sel_mos sel_mim d1 o1 d2 o2 d3 o3 dp park in1 in2 in3 vcm
-+ n1 g1 n2 g2
-xbias vdd 0 0 ib1 ib2 ib3 ib4 ibc ibl kurtau_bias
-xvcm  vdd 0 0 vcm kurtau_vcm
-xint1 vdd 0 0 ib1 vcm n1   d1 kurtau_ota
-xint2 vdd 0 0 ib2 vcm n2   d2 kurtau_ota
-xinv  vdd 0 0 ib3 vcm vg3  d3 kurtau_ota
-xpark vdd 0 0 ib4 vcm park dp kurtau_ota
-xcore vdd 0 vcm park sel_mos sel_mim 0 0 0 ibl g1 o1 g2 o2 vg3 o3 in1 in2 in3 mid1 mid2 kurtau_core
-xcmp  vdd 0 0 ibc o2 o3 cmp kurtau_cmp
-xcmpl cmp 0 0 vdd vdd cmp_b sky130_fd_sc_hd__buf_2
-rdc1  o1 g1 1meg
-rdc2  o2 g2 1meg
-.ends opened
+.include opened.spice
 
 vsup vdd 0 {vdd}
 vhi  hi  0 {vdd}
@@ -39,16 +19,16 @@ vlo  lo  0 0
 * The core's virtual ground is held at ac ground by 1 F, and the OTA's input
 * sits 1 V (ac) above it, so the output drives its own load: the feedback
 * capacitor, the parked element, the next resistor and their wiring.
-xo1m vdd hi lo q1m q1m o2h o2h o3h o3h pkh pkh vch q1m o2h vch n1h g1h g2h g2h opened
+xo1m vdd hi lo q1m q1m o2h o2h o3h o3h pkh pkh vch q1m o2h vch n1h g1h g2h g2h g3h g3h opened
 vq1m n1h g1h dc 0 ac 1
 cq1m g1h vch 1
-xo1c vdd lo hi q1c q1c o2i o2i o3i o3i pki pki vci q1c o2i vci n1i g1i g2i g2i opened
+xo1c vdd lo hi q1c q1c o2i o2i o3i o3i pki pki vci q1c o2i vci n1i g1i g2i g2i g3i g3i opened
 vq1c n1i g1i dc 0 ac 1
 cq1c g1i vci 1
-xo2m vdd hi lo o1j o1j q2m q2m o3j o3j pkj pkj o3j vcj q2m vcj g1j g1j n2j g2j opened
+xo2m vdd hi lo o1j o1j q2m q2m o3j o3j pkj pkj o3j vcj q2m vcj g1j g1j n2j g2j g3j g3j opened
 vq2m n2j g2j dc 0 ac 1
 cq2m g2j vcj 1
-xo2c vdd lo hi o1k o1k q2c q2c o3k o3k pkk pkk o3k vck q2c vck g1k g1k n2k g2k opened
+xo2c vdd lo hi o1k o1k q2c q2c o3k o3k pkk pkk o3k vck q2c vck g1k g1k n2k g2k g3k g3k opened
 vq2c n2k g2k dc 0 ac 1
 cq2c g2k vck 1
 
@@ -57,33 +37,33 @@ cq2c g2k vck 1
 * ------------------------------------------------------------------------------
 * first integrator, MOS and MIM paths, ring opened at its own input resistor
 xi1m vdd hi lo p1m o1m o2a o2a o3a o3a pka pka vca o1m o2a vca
-+ g1a g1a g2a g2a opened
++ g1a g1a g2a g2a g3a g3a opened
 vi1m o1m p1m dc 0 ac 0
 ii1m 0 p1m dc 0 ac 0
 xi1c vdd lo hi p1c o1c o2b o2b o3b o3b pkb pkb vcb o1c o2b vcb
-+ g1b g1b g2b g2b opened
++ g1b g1b g2b g2b g3b g3b opened
 vi1c o1c p1c dc 0 ac 0
 ii1c 0 p1c dc 0 ac 0
 
 * second integrator, both paths
 xi2m vdd hi lo o1d o1d p2m o2m o3d o3d pkd pkd o3d vcd o2m vcd
-+ g1d g1d g2d g2d opened
++ g1d g1d g2d g2d g3d g3d opened
 vi2m o2m p2m dc 0 ac 0
 ii2m 0 p2m dc 0 ac 0
 xi2c vdd lo hi o1e o1e p2c o2c o3e o3e pke pke o3e vce o2c vce
-+ g1e g1e g2e g2e opened
++ g1e g1e g2e g2e g3e g3e opened
 vi2c o2c p2c dc 0 ac 0
 ii2c 0 p2c dc 0 ac 0
 
 * inverter, ring opened at its input resistor
 xinv vdd hi lo o1f o1f o2f o2f p3 o3f pkf pkf o3f o1f vcf vcf
-+ g1f g1f g2f g2f opened
++ g1f g1f g2f g2f g3f g3f opened
 vi3  o3f p3 dc 0 ac 0
 ii3  0 p3 dc 0 ac 0
 
 * park buffer
 xbuf vdd hi lo o1g o1g o2g o2g o3g o3g pb pkg vcg o1g o2g vcg
-+ g1g g1g g2g g2g opened
++ g1g g1g g2g g2g g3g g3g opened
 vib  pkg pb dc 0 ac 0
 iib  0 pb dc 0 ac 0
 

@@ -60,7 +60,8 @@ a finding is not built yet, the row says so, and the part stands in
        ``gbw_int2_mhz`` (loop gain times frequency at 500 kHz, feedback
        factor included), and ``ota_gbw_mhz``, each integrator OTA's
        open-loop gain times frequency at 1 MHz on the core's own load, both
-       paths.
+       paths. The project row ``ota_gbw`` holds the model testbench's fitted
+       gain-bandwidth to 40 MHz at ss_cold (40.08 MHz measured).
    * - 5
      - With pd low from the start of a slow ramp, bias settling reads about
        zero and the kick never acts.
@@ -162,23 +163,28 @@ a finding is not built yet, the row says so, and the part stands in
      - A model that finds the frequency from the phase condition of the
        ring's loop gain finds no root near 500 kHz.
      - high
-     - Not built yet: the model must solve L(jw, G) = 1 for the frequency and
-       the limiter conductance together.
-     - not built yet (pending ``model``).
+     - ``kurtau/model.py`` solves L(jw, G) = 1 for the frequency and the
+       limiter conductance together by Newton's method, each stage built
+       from the drawn core's admittances and its OTA's fitted gain. G moves
+       the frequency only at second order.
+     - ``tests/test_model.py`` (ideal OTAs give 1/(2 pi R C) within 0.1%,
+       the inverter's lag is balanced by a positive G, a two-pole OTA gives
+       its first-order shift); row ``model_count_ratio`` at every corner.
    * - 17
      - Quantization and path-asymmetric parasitics of the drawn core can use
        up the model's 1.0%.
      - medium
-     - Each path's capacitance between o1 and vg1 is measured on the drawn
-       core. Extracted, the MOS path is 3.426 pF and the MIM path 3.473 pF
-       (ratio 0.986). The replica's plate node couples 67 fF to its own
-       output and the reference's middle node 58 fF, each in parallel with
-       its own element. o1 and o2 couple 3.1 fF to their own virtual
-       grounds and nothing to m1, m2, c1 or c2. The model part is not built
-       yet.
-     - row ``path_capacitance_ratio`` of ``signoff/kurtau_core.toml`` (core
-       testbench on the extracted netlist); the model's use of these figures
-       is pending (``model``).
+     - Each path's admittance between each output and its virtual ground,
+       and every ring resistor and node load, is measured on the drawn core
+       (model testbench, ``model_core.sp``). Extracted, the MOS path is
+       3.426 pF and the MIM path 3.473 pF (ratio 0.986). The replica's plate
+       node couples 67 fF to its own output and the reference's middle node
+       58 fF, each in parallel with its own element. The model counts with
+       the clock phase of the transistor run it is compared with, so
+       ``ratio_err_pct`` compares integer count ratios.
+     - row ``path_capacitance_ratio`` of ``signoff/kurtau_core.toml``; row
+       ``model_count_ratio`` at every corner, -0.18% to 0.18%, the model
+       testbench at ff_hot included (0.15%).
    * - 18
      - With every module row on the drawn core, the tracking budget was not
        redone, and CI grows towards 190 core-minutes.

@@ -67,14 +67,8 @@ def module_figures(columns, supply, nominals):
     figures |= {"count_mos": count_mos, "count_mim": count_mim}
 
     # Counted windows from the comparator edges
-    edges = measure.crossings(time, measure.column(columns, "v(cmp)"), half)
-    switched = measure.first_after(measure.crossings(time, measure.column(columns, "v(sel_mim)"), half), start)
-    mos_end = measure.last_before(edges, switched)
-    mim_end = measure.last_before(edges, done)
-    mos_index, mim_index = int(list(edges).index(mos_end)), int(list(edges).index(mim_end))
-    if mos_index < COUNTED_CYCLES or mim_index - mos_index != COUNTED_CYCLES + DISCARDED_CYCLES:
-        raise measure.MeasureError(f"the comparator edges do not frame 8, 2 and 8 cycles ({mos_index}, {mim_index})")
-    mos_start, mim_start = edges[mos_index - COUNTED_CYCLES], edges[mim_index - COUNTED_CYCLES]
+    windows = counted_windows(columns, supply)
+    mos_start, mos_end, mim_start, mim_end = (windows[name] for name in ("mos_start", "mos_end", "mim_start", "mim_end"))
     figures["cycles_mos"] = (mos_end - mos_start) * CLOCK_HZ
     figures["cycles_mim"] = (mim_end - mim_start) * CLOCK_HZ
     for name, count in (("mos", count_mos), ("mim", count_mim)):
@@ -102,6 +96,25 @@ def module_figures(columns, supply, nominals):
                 "abs_err_pct": 100 * (code / TARGET_CODE * rep - 1),
                 "lambda_err_pct": 100 * (lam / (ref / rep) - 1)}
     return figures
+
+
+def counted_windows(columns, supply):
+    """Comparator edges that start and end each count, the path switch and VALID, in seconds."""
+    time = measure.column(columns, "time")
+    half = supply / 2
+    start = measure.first_after(measure.crossings(time, measure.column(columns, "v(start)"), half), 0.0)
+    valid = measure.crossings(time, measure.column(columns, "v(valid)"), half)
+    done = measure.first_after(valid, start)
+    edges = measure.crossings(time, measure.column(columns, "v(cmp)"), half)
+    switched = measure.first_after(measure.crossings(time, measure.column(columns, "v(sel_mim)"), half), start)
+    mos_end = measure.last_before(edges, switched)
+    mim_end = measure.last_before(edges, done)
+    mos_index, mim_index = int(list(edges).index(mos_end)), int(list(edges).index(mim_end))
+    if mos_index < COUNTED_CYCLES or mim_index - mos_index != COUNTED_CYCLES + DISCARDED_CYCLES:
+        raise measure.MeasureError(f"the comparator edges do not frame 8, 2 and 8 cycles ({mos_index}, {mim_index})")
+    return {"mos_start": float(edges[mos_index - COUNTED_CYCLES]), "mos_end": float(mos_end),
+            "mim_start": float(edges[mim_index - COUNTED_CYCLES]), "mim_end": float(mim_end),
+            "switch": float(switched), "done": float(done)}
 
 
 def nominals():
