@@ -18,19 +18,21 @@ vlo  lo  0 0
 * ------------------------------------------------------------------------------
 * The core's virtual ground is held at ac ground by 1 F, and the OTA's input
 * sits 1 V (ac) above it, so the output drives its own load: the feedback
-* capacitor, the parked element, the next resistor and their wiring.
+* capacitor, the parked element, the next resistor and their wiring. The 1 F
+* goes to ground, because into vcm the element currents moved the OTA's other
+* input and read the gain 4% high.
 xo1m vdd hi lo q1m q1m o2h o2h o3h o3h pkh pkh vch q1m o2h vch n1h g1h g2h g2h g3h g3h opened
 vq1m n1h g1h dc 0 ac 1
-cq1m g1h vch 1
+cq1m g1h 0 1
 xo1c vdd lo hi q1c q1c o2i o2i o3i o3i pki pki vci q1c o2i vci n1i g1i g2i g2i g3i g3i opened
 vq1c n1i g1i dc 0 ac 1
-cq1c g1i vci 1
+cq1c g1i 0 1
 xo2m vdd hi lo o1j o1j q2m q2m o3j o3j pkj pkj o3j vcj q2m vcj g1j g1j n2j g2j g3j g3j opened
 vq2m n2j g2j dc 0 ac 1
-cq2m g2j vcj 1
+cq2m g2j 0 1
 xo2c vdd lo hi o1k o1k q2c q2c o3k o3k pkk pkk o3k vck q2c vck g1k g1k n2k g2k g3k g3k opened
 vq2c n2k g2k dc 0 ac 1
-cq2c g2k vck 1
+cq2c g2k 0 1
 
 * ------------------------------------------------------------------------------
 * Loops under test

@@ -202,3 +202,30 @@ label sat on metal that existed only inside a generator cell, so each label
 now stands on a square of metal in the top cell. A Tcl procedure named
 ``port`` had replaced Magic's own command and lost every port, and is now
 named ``pinlabel``.
+
+16. Open-loop gain read against a moving vcm
+--------------------------------------------
+
+The first model testbench held each virtual ground at ac ground with 1 F to
+vcm, as the stability testbench did. The output's ac current then flowed
+through the element and the 1 F into vcm, whose divider moved with it, so the
+OTA's input admittance read -1.4 pF with a negative conductance near 500 kHz
+and the gain-bandwidth read 55.3 MHz at tt. With the 1 F to ground the input
+reads 0.25 pF and the gain-bandwidth 53.0 MHz. Both testbenches now return
+the 1 F to ground, and the stability testbench's ``ota_gbw_mhz`` at tt went
+from 55.3-55.6 to 52.3-54.6 MHz with it. The phase margins come from other
+instances and moved by less than 0.01 degree.
+
+17. Fitting the OTA's poles and zero
+------------------------------------
+
+A linear least-squares fit of A (1 + b1 s + b2 s^2) = a0 + a1 s was too badly
+conditioned over four decades and returned complex or right-half-plane poles.
+The fit is now made on log(A) by Levenberg-Marquardt, over 10 kHz to 20 MHz,
+with the poles and zero held to a plausible range. Near the oscillation the
+integrators' load puts a small doublet into the gain that two poles and a
+zero cannot follow, so the fit misses 1/A by up to 3% there (9% for the
+inverter). The ring's frequency moves by about 1/A times Yt/Yf (1.3%), so
+that costs some 0.04%, and the model testbench fails if any fit misses by more
+than 15%.
+

@@ -1,0 +1,469 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# datasheet.py : datasheet and its plots from the sign-off run
+# ==============================================================================
+"""python3 tools/datasheet.py : writes doc/datasheet.rst, doc/corners.png and doc/typ_waveforms.png."""
+
+import csv
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from kurtau import measure, nominal  # noqa: E402
+
+RUN = ROOT / "build" / "signoff" / "kurtau"
+CORE_RUN = ROOT / "build" / "signoff" / "kurtau_core"
+CORNERS = ("tt", "ss_cold", "ff_hot", "ss_cold_low_rc")
+RUN_NAME = "signoff run signoff/kurtau.toml"
+CORE_RUN_NAME = "signoff run signoff/kurtau_core.toml"
+
+SOURCES = {"module": "extracted core", "extracted": "extracted core", "startup": "extracted core",
+           "stability": "extracted core", "powerdown": "extracted core", "model": "model",
+           "logic": "RTL in Icarus", "flow": "routed sequencer", "core": "extracted layout"}
+
+
+class DatasheetError(RuntimeError):
+    """An input of the datasheet is missing or unreadable."""
+
+
+# ------------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------------
+
+def rows_of(*configurations):
+    """Every [[spec]] row of the configurations and their includes, in order."""
+    rows = []
+    for path in configurations:
+        text = tomllib.loads(path.read_text())
+        if "include" in text:
+            rows += rows_of(ROOT / text["include"])
+        rows += text.get("spec", [])
+    return rows
+
+
+def values_of(path):
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing; run {RUN_NAME} first")
+    found = {}
+    with path.open() as table:
+        for line in csv.DictReader(table):
+            try:
+                value = float(line["value"])
+            except ValueError:
+                raise DatasheetError(f"{path}: row {line['row']} at {line['where']} is not a number") from None
+            found.setdefault(line["row"], []).append((line["where"], value))
+    return found
+
+
+def corner_figures(corner):
+    folder = RUN / "spec" / "module" / corner
+    figures = measure.read_run(folder)
+    for name in ("count_mos", "count_mim", "track_err_pct", "lambda", "code", "t_valid_us"):
+        if name not in figures:
+            raise DatasheetError(f"{folder} printed no {name}")
+    return figures
+
+
+def commit():
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    return done.stdout.strip() or "unknown"
+
+
+# ------------------------------------------------------------------------------
+# Text
+# ------------------------------------------------------------------------------
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def list_table(widths, header, lines):
+    out = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(str(w) for w in widths)}", ""]
+    for line in [header, *lines]:
+        out.append(f"   * - {line[0]}")
+        out += [f"     - {cell}" for cell in line[1:]]
+    return "\n".join(out) + "\n"
+
+
+def characteristics(rows, values):
+    lines = []
+    for row in rows:
+        bench = row["figure"].split(".")[0]
+        found = values.get(row["name"], [])
+        limit = " to ".join(number(row[key]) for key in ("min", "max") if key in row)
+        if "min" in row and "max" not in row:
+            limit = f"at least {number(row['min'])}"
+        if "max" in row and "min" not in row:
+            limit = f"at most {number(row['max'])}"
+        if not found:
+            lines.append([row["about"], "", "", "", limit, row.get("unit", ""), SOURCES.get(bench, bench),
+                          "not measured"])
+            continue
+        typical = [value for where, value in found if where == "tt"]
+        low = min(found, key=lambda item: item[1])
+        high = max(found, key=lambda item: item[1])
+        inside = all(row.get("min", -1e300) <= value <= row.get("max", 1e300) for _, value in found)
+        status = "met" if inside else "missed"
+        if row.get("stretch"):
+            status += " (stretch)"
+        lines.append([row["about"], f"{number(low[1])} ({low[0]})", number(typical[0]) if typical else "",
+                      f"{number(high[1])} ({high[0]})", limit, row.get("unit", ""), SOURCES.get(bench, bench), status])
+    return list_table([30, 12, 8, 12, 10, 5, 10, 8],
+                      ["Parameter", "Min (where)", "Typ", "Max (where)", "Limit", "Unit", "Source", "Status"], lines)
+
+
+def corner_table(figures):
+    lines = [[corner, f"{f['count_mos']:.0f}", f"{f['count_mim']:.0f}", f"{f['lambda']:.4f}", f"{f['code']:.0f}",
+              f"{f['track_err_pct']:+.2f}", f"{f['t_valid_us']:.1f}"] for corner, f in figures.items()]
+    return list_table([16, 10, 10, 10, 8, 12, 10],
+                      ["Corner", "count_mos", "count_mim", "lambda", "code", "tracking (%)", "t_valid (us)"], lines)
+
+
+def model_summary():
+    path = ROOT / "doc" / "records" / "model.txt"
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing; run make model first")
+    lines = [line for line in path.read_text().splitlines() if "worst tracking error" in line]
+    if len(lines) != len(CORNERS):
+        raise DatasheetError(f"{path} holds {len(lines)} corner summaries, not {len(CORNERS)}")
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Plots
+# ------------------------------------------------------------------------------
+
+def corner_plot(figures, values, target):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
+    positions = range(len(figures))
+    axes[0].bar([p - 0.2 for p in positions], [f["count_mos"] for f in figures.values()], 0.4, label="count_mos")
+    axes[0].bar([p + 0.2 for p in positions], [f["count_mim"] for f in figures.values()], 0.4, label="count_mim")
+    axes[0].set_xticks(list(positions), list(figures), fontsize=7)
+    axes[0].set(ylabel="counts of 32 MHz")
+    axes[0].legend(fontsize=7)
+    axes[1].plot(list(positions), [f["track_err_pct"] for f in figures.values()], "o", label="nominal devices")
+    for index, corner in enumerate(figures):
+        samples = [value for where, value in values.get("tracking_mismatch", []) if where.startswith(f"{corner} sample")]
+        axes[1].plot([index] * len(samples), samples, ".", color="0.5", label="mismatch samples" if index == 0 else None)
+    axes[1].axhspan(-2, 2, color="0.92", zorder=0)
+    axes[1].set_xticks(list(positions), list(figures), fontsize=7)
+    axes[1].set(ylabel="tracking error (%)", ylim=(-2.5, 2.5))
+    axes[1].legend(fontsize=7)
+    figure.suptitle(f"Extracted core: counts and tracking over the corners ({RUN_NAME})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
+# ------------------------------------------------------------------------------
+# Document
+# ------------------------------------------------------------------------------
+
+def document(rows, values, core_values, figures, model_lines, revision):
+    core = core_values["path_capacitance_ratio"][0][1]
+    return TEMPLATE.format(
+        revision=revision, run=RUN_NAME, core_run=CORE_RUN_NAME,
+        characteristics=characteristics(rows, values), corners=corner_table(figures),
+        model="\n".join(f"- {line.strip()}" for line in model_lines),
+        mos_nom=nominal.MOS_NOM, mim_nom=nominal.MIM_NOM, c_mos=nominal.C_MOS_NOM_PF, c_rep=nominal.C_REP_NOM_PF,
+        core_ratio=f"{core:.3f}", logic_current=LOGIC_CURRENT, record=RECORD)
+
+
+def main():
+    try:
+        rows = rows_of(ROOT / "signoff" / "kurtau.toml")
+        values = values_of(RUN / "spec" / "values.csv")
+        core_values = values_of(CORE_RUN / "spec" / "values.csv")
+        core_rows = rows_of(ROOT / "signoff" / "kurtau_core.toml")
+        if "path_capacitance_ratio" not in core_values:
+            raise DatasheetError(f"{CORE_RUN_NAME} left no path_capacitance_ratio")
+        figures = {corner: corner_figures(corner) for corner in CORNERS}
+        model_lines = model_summary()
+    except (DatasheetError, measure.MeasureError, OSError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    text = document(rows + core_rows, values | core_values, core_values, figures, model_lines, commit())
+    (ROOT / "doc" / "datasheet.rst").write_text(text)
+    corner_plot(figures, values, ROOT / "doc" / "corners.png")
+    done = subprocess.run([sys.executable, str(ROOT / "tools" / "plot_typ.py"), str(RUN / "spec" / "module" / "tt"),
+                           str(ROOT / "doc" / "typ_waveforms.png"), f"Extracted core at tt ({RUN_NAME})"], cwd=ROOT)
+    if done.returncode != 0:
+        print("datasheet: the waveform plot failed", file=sys.stderr)
+        return 1
+    print("datasheet: wrote doc/datasheet.rst, doc/corners.png and doc/typ_waveforms.png")
+    return 0
+
+
+LOGIC_CURRENT = ""
+RECORD = ""
+
+TEMPLATE = """\
+.. ==============================================================================
+.. datasheet.rst : kurtau datasheet
+.. ==============================================================================
+.. Generated by tools/datasheet.py (make datasheet) from the sign-off run and
+.. the model's records. Edit the generator, not this file.
+
+kurtau RC time-constant benchmark
+=================================
+
+1. Description
+--------------
+
+kurtau measures the chip's cap_mim_m3_1 capacitors against a MOS gate-capacitor
+reference, with no external resistor, and returns the code of the 7-bit MIM
+bank that sets the anti-alias corner of the ECG front end. A quadrature RC
+oscillator near 500 kHz runs 8 cycles with nfet_01v8_lvt gate-capacitor
+references as its integrating capacitors, and then 8 cycles with code-64
+replicas of the bank, while a counter counts a 32 MHz clock. The resistors,
+amplifiers, comparator and counter serve both counts, so they cancel in the
+ratio (Lee, On-chip Benchmarking and Calibration without External References,
+Section 3.3). Firmware or the production tester forms lambda and the new bank
+code from the two counts.
+
+Unless a table says otherwise, every figure comes from ``{run}`` on commit
+{revision}, with the oscillator core simulated from its extracted layout and
+the other analog blocks from their schematics with estimated wire loads.
+
+2. Block diagram
+----------------
+
+::
+
+   START CLK TEST SHIFT                                 COUNT_MOS COUNT_MIM
+     |    |    |    |                                VALID ERROR OVERFLOW SDO
+   +-v----v----v----v--------------------------------------------^--------+
+   | kurtau_seq (SystemVerilog)  pd sel_mos sel_mim kick clamp  <- cmp     |
+   +---------------------------+----------------------------------^-------+
+                               |  kit std-cell buffers             |
+   +-------------+ ibias +-----v----------------------------+  +---+--------+
+   | kurtau_bias |------>| 3 x kurtau_ota + kurtau_core     |->| kurtau_cmp |
+   | kurtau_vcm  |--vcm->| int1 -> int2 -> inverter -> int1 |  +------------+
+   | park buffer |-park->| MOS pair or code-64 MIM replica  |
+   +-------------+       +----------------------------------+
+
+3. Pins
+-------
+
+The module's pins are the supplies and the sequencer's ports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 60
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 V to 1.98 V analog and logic supply, ground
+   * - clk
+     - input
+     - 32 MHz reference clock; every count is in its cycles
+   * - rst_n
+     - input
+     - asynchronous reset, low active, released on a clock edge inside
+   * - start
+     - input
+     - a rising edge starts a measurement; ignored until VALID or ERROR
+   * - test, shift
+     - input
+     - test mode and shift enable of the test record, synchronous to clk
+   * - valid
+     - output
+     - both counts latched, held until the next START
+   * - error
+     - output
+     - the watchdog ended the measurement at 90 us
+   * - overflow
+     - output
+     - a counter saturated at 1023
+   * - sdo
+     - output
+     - serial test record, low outside test mode
+   * - count_mos[9:0], count_mim[9:0]
+     - output
+     - clock cycles over 8 oscillator periods on each path
+
+4. Operating conditions
+-----------------------
+
+The figures hold over the conditions below. No figure includes any trim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 10
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - supply vdd
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - temperature
+     - 0
+     - 27
+     - 70
+     - C
+   * - clock frequency
+     -
+     - 32
+     -
+     - MHz
+
+The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R
+and C), ff_hot (ff, 1.98 V, 70 C, low R and C) and ss_cold_low_rc (ss, 1.62 V,
+0 C, low R and C), with 10 fixed-seed mismatch samples at each of the first
+three where a row asks for them.
+
+5. Electrical characteristics
+-----------------------------
+
+The table gives each row of the specification and of the project with its
+least, typical and greatest value over the corners, samples and ramps of
+``{run}``. The source column says what was simulated: the extracted core with
+the other blocks on their schematics, the behavioural model, the sequencer's
+RTL in Icarus, or the routed sequencer. The sign-off command itself labels the
+module rows "on the schematic", because not every block is drawn.
+
+{characteristics}
+{logic_current}
+6. Measurement sequence and timing
+----------------------------------
+
+A rising edge of START, synchronised to clk, releases power-down two to three
+clock cycles later. The steps below count clock cycles from then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 50
+
+   * - Step
+     - Start
+     - Action
+   * - power-up
+     - 0
+     - pd low, MOS path selected, middle nodes clamped, integrators held at vcm
+   * - clamp release
+     - 160 cycles (5 us)
+     - middle nodes float and the integrators integrate
+   * - kick
+     - 192 cycles (6 us)
+     - the falling kick edge steps o1 by about 150 mV
+   * - warm-up end
+     - 512 cycles (16 us)
+     - counting is armed
+   * - MOS count
+     - next comparator rise
+     - 8 oscillator periods counted in clock cycles
+   * - path change
+     - 8th rise
+     - MIM path selected, 2 periods discarded
+   * - MIM count
+     - next rise
+     - 8 periods counted, then both counts latched, VALID high, analog
+       powered down
+   * - watchdog
+     - 2880 cycles (90 us)
+     - ERROR high and the analog powered down, if no VALID by then
+
+A counter that reaches 1023 stays there and sets OVERFLOW. The table below
+gives the counts and firmware figures at each corner with nominal devices.
+
+{corners}
+.. image:: typ_waveforms.png
+   :alt: o1 and o2, the middle node, sel_mim and VALID at tt
+
+.. image:: corners.png
+   :alt: counts and tracking error over the corners
+
+7. Test-mode record
+-------------------
+
+{record}
+8. Firmware arithmetic
+----------------------
+
+Firmware forms lambda from the two counts and the nominal counts of the
+typical corner, and the new code from the target code N of the typical
+corner.
+
+::
+
+   lambda = (mim_nom / mim) (mos / mos_nom)        M = round(lambda N)
+
+M rounds half up and saturates at 127 (kurtau.code, which also rejects a
+lambda that is not finite and positive and an N outside 1 to 127). The nominal
+constants below are those of ``kurtau/nominal.py``, written by ``make nominal``
+from the typical module run on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 40
+
+   * - Constant
+     - Value
+     - Meaning
+   * - mos_nom
+     - {mos_nom}
+     - MOS count at tt
+   * - mim_nom
+     - {mim_nom}
+     - MIM count at tt, to 0.1 count
+   * - C_mos_nom
+     - {c_mos} pF
+     - ac capacitance of one reference at 500 kHz, tt
+   * - C_rep_nom
+     - {c_rep} pF
+     - ac capacitance of one replica at 500 kHz, tt
+
+At the low-capacitance corners lambda is about 1.17, so target codes above
+108 call for codes beyond 127 and saturate.
+
+9. Behavioural model
+--------------------
+
+``kurtau/model.py`` finds each path's oscillation as the root of
+L(jw, G) = 1 of the ring's loop gain in the frequency and the limiter's
+conductance, with every stage built from the drawn core's admittances and its
+OTA's fitted open-loop gain, and counts with the clock phase of the transistor
+run that it is compared with. The model testbench takes its parameters from
+block runs at the same corner. Its count jitter is an estimate from the
+opened ring's output noise (.noise), because ngspice devices are silent in a
+transient. ``make model`` repeats the count over 4000 seeded clock phases and
+jitter draws at each corner and every target code from 48 to 127
+(``doc/records/model.txt``).
+
+{model}
+
+.. image:: model_codes.png
+   :alt: model tracking error over target codes
+
+10. Layout
+----------
+
+The oscillator core is drawn by ``layout/kurtau_core.tcl`` from the kit's
+Magic device generators, 343 um x 286 um, with the code-64 replicas in one
+common-centroid array inside a dummy ring and the two references interleaved
+in one row. ``{core_run}`` found no DRC violation and an LVS match, and the
+path capacitance ratio on the extracted core is {core_ratio} at tt (0.95 to
+1.05).
+
+.. image:: layout.png
+   :alt: kurtau_core layout
+"""
+
+
+if __name__ == "__main__":
+    sys.exit(main())
