@@ -41,6 +41,12 @@ def tracking(parameters, counts):
     return rows
 
 
+def unsaturated(parameters, counts, rows):
+    """Target codes whose code stays within the bank in every draw."""
+    lam = (parameters["nominals"]["mim"] / counts["mim"]) * (counts["mos"] / parameters["nominals"]["mos"])
+    return [row for row in rows if np.all(np.floor(lam * row[0] + 0.5) <= 127)]
+
+
 def histogram(values):
     levels, tally = np.unique(values, return_counts=True)
     return ", ".join(f"{level}: {number}" for level, number in zip(levels, tally))
@@ -105,6 +111,8 @@ def main(argv):
     for corner, (parameters, counts, rows) in results.items():
         inside = [target for target, worst, _ in rows if abs(worst) <= LIMIT_PCT]
         target, value = max(((row[0], row[1]) for row in rows), key=lambda item: abs(item[1]))
+        within = unsaturated(parameters, counts, rows)
+        top, inner = max(((row[0], row[1]) for row in within), key=lambda item: abs(item[1]))
         lines += [f"{corner}: period_mos {parameters['period_mos_s'] * 1e6:.5f} us, "
                   f"period_mim {parameters['period_mim_s'] * 1e6:.5f} us, "
                   f"count jitter estimate {parameters['jitter_mos_s'] * model.CLOCK_HZ:.3f} and "
@@ -112,7 +120,9 @@ def main(argv):
                   f"  count_mos {histogram(counts['mos'])}",
                   f"  count_mim {histogram(counts['mim'])}",
                   f"  worst tracking error {value:+.3f}% at N = {target}; {len(inside)} of {len(rows)} target codes "
-                  f"within {LIMIT_PCT}%"]
+                  f"within {LIMIT_PCT}%",
+                  f"  codes stay within the bank up to N = {within[-1][0]}, where the worst error is {inner:+.3f}% "
+                  f"(N = {top})"]
     (records_folder / "model.txt").write_text("\n".join(lines) + "\n")
     plots(results, root / "doc")
     print("\n".join(lines))
