@@ -61,7 +61,9 @@ a finding is not built yet, the row says so, and the part stands in
        factor included), and ``ota_gbw_mhz``, each integrator OTA's
        open-loop gain times frequency at 1 MHz on the core's own load, both
        paths. The project row ``ota_gbw`` holds the model testbench's fitted
-       gain-bandwidth to 40 MHz at ss_cold (40.08 MHz measured).
+       gain-bandwidth to 40 MHz at ss_cold, where it reads 40.08 MHz. The
+       stability testbench's direct reading there is 39.4 MHz for the first
+       integrator, 1.4% under the budget (Recorded runs, section 6).
    * - 5
      - With pd low from the start of a slow ramp, bias settling reads about
        zero and the kick never acts.

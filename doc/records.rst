@@ -193,14 +193,22 @@ figure over the paths.
      - 97.0, 85.5
      - 95.5, 63.4
      - 94.2, 85.2
-   * - integrator OTA open-loop GBW on the core's load (ota_gbw_mhz), MHz
-     - 55.3
-     - 41.6
-     - 72.4
-     - 73.3
+   * - integrator OTA open-loop gain times frequency at 1 MHz on the core's
+       load (ota_gbw_mhz, least of the four loops), MHz
+     - 52.3
+     - 39.4
+     - 67.6
+     - 68.9
 
 The extracted core lowers the integrator margins at ss_cold_low_rc by about
 1.6 degrees against the schematic (59.5 degrees in ``doc/records/crossings.txt``).
+The open-loop figures were taken again after design note 16, with the probed
+virtual ground held to ground instead of vcm. At ss_cold the first
+integrator's OTA on the MOS path reads 39.4 MHz, 1.4% under the 40 MHz that
+the tracking budget assumes. The model's fitted gain reads 40.1 MHz there
+(section 9), because two poles and a zero smooth a doublet of the load near
+1 MHz. The tracking rows, which that budget protects, hold with 1.1% to
+spare (0.92% worst against 2%).
 
 7. Core layout
 --------------
@@ -226,3 +234,68 @@ pd starts the ring at 144 mV. The amplitude reaches 154 mV by 10 us and
 holds at 155 mV through the MOS count. At the path change (34.0 us) the
 outputs show no step, and the amplitude settles to 149 mV on the MIM path.
 The middle node of the reference swings from -59 to +65 mV around vss.
+
+9. Behavioural model
+--------------------
+
+``make model`` ran the model testbench at the four corners
+(``doc/records/model_bench.txt``) and then the long records of
+``tools/model_records.py`` from its parameters (``doc/records/model.txt``,
+``doc/records/model_codes.csv``). The table gives the testbench's figures.
+Frequencies and counts come from the model, and the transistor counts from the
+module testbench that the model testbench runs itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_cold_low_rc
+   * - model frequency, MOS and MIM path, kHz
+     - 493.2, 485.1
+     - 447.1, 377.4
+     - 554.4, 639.6
+     - 600.2, 674.9
+   * - model period against the transistors' (8 periods), MOS and MIM, %
+     - +0.40, +0.50
+     - +0.41, +0.42
+     - +0.67, +0.56
+     - +0.82, +0.54
+   * - counts, model (transistors)
+     - 519, 528 (517, 525)
+     - 573, 678 (571, 676)
+     - 462, 400 (459, 398)
+     - 426, 379 (423, 377)
+   * - ratio_err_pct (row model_count_ratio)
+     - -0.18
+     - +0.05
+     - +0.15
+     - +0.18
+   * - integrator OTA gain-bandwidth at 1 MHz (row ota_gbw), MHz
+     - 53.0
+     - 40.1
+     - 67.8
+     - 69.6
+   * - count jitter estimate, MOS and MIM, counts rms
+     - 0.070, 0.074
+     - 0.075, 0.103
+     - 0.064, 0.054
+     - 0.063, 0.053
+   * - codes_err_pct over N = 48 to 127 (stretch row tracking_codes), %
+     - 0.00
+     - +1.76
+     - -15.1
+     - -13.0
+
+The model's periods run 0.4% to 0.8% longer than the transistors' at every
+corner and on both paths alike, so the error cancels in the count ratio. The
+jitter figures are estimates from the opened ring's output noise density
+near the oscillation (``model_noise.sp``), since ngspice devices make no noise
+in a transient. Over 4000 seeded clock phases and jitter draws at each corner
+the worst tracking error is 0.00% at tt and +1.91% at ss_cold for every target
+code. At ff_hot and ss_cold_low_rc lambda is 1.17 and 1.14, so the codes stay
+within the bank only up to N = 108 and 111. Up to there the worst error is
+-1.54% and -1.71%, and beyond it the saturated code reaches -15.1% and -13.0%
+at N = 127. That part of the stretch row is out of reach with a 7-bit bank.
