@@ -5,6 +5,7 @@
 """python3 tools/datasheet.py : writes doc/datasheet.rst, doc/corners.png and doc/typ_waveforms.png."""
 
 import csv
+import os
 import subprocess
 import sys
 import tomllib
@@ -68,17 +69,20 @@ def corner_figures(corner):
     return figures
 
 
-def commit():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    return done.stdout.strip() or "unknown"
-
-
 # ------------------------------------------------------------------------------
 # Text
 # ------------------------------------------------------------------------------
 
 def number(value):
-    return f"{value:.4g}"
+    return "0" if abs(value) < 1e-4 else f"{value:.4g}"
+
+
+def nearest_limit(row, values):
+    """The value closest to the row's bound, or farthest from the middle of a band."""
+    if "min" in row and "max" in row:
+        middle = (row["min"] + row["max"]) / 2
+        return max(values, key=lambda value: abs(value - middle))
+    return min(values) if "min" in row else max(values)
 
 
 def list_table(widths, header, lines):
@@ -103,14 +107,14 @@ def characteristics(rows, values):
             lines.append([row["about"], "", "", "", limit, row.get("unit", ""), SOURCES.get(bench, bench),
                           "not measured"])
             continue
-        typical = [value for where, value in found if where == "tt"]
+        typical = [value for where, value in found if where.split()[0] == "tt" and "sample" not in where]
         low = min(found, key=lambda item: item[1])
         high = max(found, key=lambda item: item[1])
         inside = all(row.get("min", -1e300) <= value <= row.get("max", 1e300) for _, value in found)
         status = "met" if inside else "missed"
         if row.get("stretch"):
             status += " (stretch)"
-        lines.append([row["about"], f"{number(low[1])} ({low[0]})", number(typical[0]) if typical else "",
+        lines.append([row["about"], f"{number(low[1])} ({low[0]})", number(nearest_limit(row, typical)) if typical else "",
                       f"{number(high[1])} ({high[0]})", limit, row.get("unit", ""), SOURCES.get(bench, bench), status])
     return list_table([30, 12, 8, 12, 10, 5, 10, 8],
                       ["Parameter", "Min (where)", "Typ", "Max (where)", "Limit", "Unit", "Source", "Status"], lines)
@@ -152,7 +156,7 @@ def corner_plot(figures, values, target):
     axes[1].plot(list(positions), [f["track_err_pct"] for f in figures.values()], "o", label="nominal devices")
     for index, corner in enumerate(figures):
         samples = [value for where, value in values.get("tracking_mismatch", []) if where.startswith(f"{corner} sample")]
-        axes[1].plot([index] * len(samples), samples, ".", color="0.5", label="mismatch samples" if index == 0 else None)
+        axes[1].plot([index + 0.15] * len(samples), samples, ".", color="0.5", label="mismatch samples" if index == 0 else None)
     axes[1].axhspan(-2, 2, color="0.92", zorder=0)
     axes[1].set_xticks(list(positions), list(figures), fontsize=7)
     axes[1].set(ylabel="tracking error (%)", ylim=(-2.5, 2.5))
@@ -166,10 +170,10 @@ def corner_plot(figures, values, target):
 # Document
 # ------------------------------------------------------------------------------
 
-def document(rows, values, core_values, figures, model_lines, revision):
+def document(rows, values, core_values, figures, model_lines):
     core = core_values["path_capacitance_ratio"][0][1]
     return TEMPLATE.format(
-        revision=revision, run=RUN_NAME, core_run=CORE_RUN_NAME,
+        run=RUN_NAME, core_run=CORE_RUN_NAME,
         characteristics=characteristics(rows, values), corners=corner_table(figures),
         model="\n".join(f"- {line.strip()}" for line in model_lines),
         mos_nom=nominal.MOS_NOM, mim_nom=nominal.MIM_NOM, c_mos=nominal.C_MOS_NOM_PF, c_rep=nominal.C_REP_NOM_PF,
@@ -189,11 +193,12 @@ def main():
     except (DatasheetError, measure.MeasureError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
-    text = document(rows + core_rows, values | core_values, core_values, figures, model_lines, commit())
+    text = document(rows + core_rows, values | core_values, core_values, figures, model_lines)
     (ROOT / "doc" / "datasheet.rst").write_text(text)
     corner_plot(figures, values, ROOT / "doc" / "corners.png")
     done = subprocess.run([sys.executable, str(ROOT / "tools" / "plot_typ.py"), str(RUN / "spec" / "module" / "tt"),
-                           str(ROOT / "doc" / "typ_waveforms.png"), f"Extracted core at tt ({RUN_NAME})"], cwd=ROOT)
+                           str(ROOT / "doc" / "typ_waveforms.png"), f"Extracted core at tt ({RUN_NAME})"], cwd=ROOT,
+                          env=os.environ | {"PYTHONPATH": str(ROOT)})
     if done.returncode != 0:
         print("datasheet: the waveform plot failed", file=sys.stderr)
         return 1
@@ -228,9 +233,9 @@ ratio (Lee, On-chip Benchmarking and Calibration without External References,
 Section 3.3). Firmware or the production tester forms lambda and the new bank
 code from the two counts.
 
-Unless a table says otherwise, every figure comes from ``{run}`` on commit
-{revision}, with the oscillator core simulated from its extracted layout and
-the other analog blocks from their schematics with estimated wire loads.
+Unless a table says otherwise, every figure comes from ``{run}``, with the
+oscillator core simulated from its extracted layout and the other analog
+blocks from their schematics with estimated wire loads.
 
 2. Block diagram
 ----------------
@@ -332,7 +337,8 @@ three where a row asks for them.
 
 The table gives each row of the specification and of the project with its
 least, typical and greatest value over the corners, samples and ramps of
-``{run}``. The source column says what was simulated: the extracted core with
+``{run}``. The typical value is the one at tt nearest the limit, and a row
+that is judged with mismatch alone gives none. The source column says what was simulated: the extracted core with
 the other blocks on their schematics, the behavioural model, the sequencer's
 RTL in Icarus, or the routed sequencer. The sign-off command itself labels the
 module rows "on the schematic", because not every block is drawn.
