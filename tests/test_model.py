@@ -234,3 +234,21 @@ def test_count_jitter_grows_as_the_root_of_the_window():
     assert model.count_jitter(1e-14, 0.30, 2e-6, cycles=8) == pytest.approx(one / 2)
     with pytest.raises(model.ModelError):
         model.count_jitter(1e-14, 0.0, 2e-6)
+
+
+def test_transistor_counts_and_their_clock_phase():
+    from test_post import waveforms
+    columns = waveforms(2.0e-6, 2.125e-6)
+    counts, windows, phase = modelbench.transistor_counts(columns, 1.8)
+    assert (counts["count_mos"], counts["count_mim"]) == (512, 544)
+    assert windows["mos_end"] - windows["mos_start"] == pytest.approx(16e-6, abs=1e-8)
+    assert phase == pytest.approx((windows["switch"] - modelbench.CLOCK_TO_OUTPUT) % (1 / model.CLOCK_HZ))
+
+
+def test_transistor_counts_that_the_edges_cannot_give_fail():
+    from test_post import waveforms
+    columns = waveforms(2.0e-6, 2.125e-6)
+    for bit in range(10):
+        columns[f"v(cm{bit})"] = columns["v(valid)"] * ((511 >> bit) & 1)
+    with pytest.raises(modelbench.BenchError):
+        modelbench.transistor_counts(columns, 1.8)
