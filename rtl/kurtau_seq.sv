@@ -192,9 +192,31 @@ module kurtau_seq #(
     end
 
     // ------------------------------------------------------------------------
-    // Test record placeholder
+    // Test record
     // ------------------------------------------------------------------------
 
-    assign sdo = 1'b0;
+    // The record reloads at every clock with TEST low, so it follows the held
+    // status and counts, and it stands still while TEST is high. SDO is gated
+    // by TEST itself, so it is low in the same cycle that TEST falls.
+    logic [24:0] record;
+    logic        record_out;
+    logic        record_parity;
+
+    assign record_parity = ^{1'b1, valid, error, overflow, count_mos, count_mim};
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            record     <= '0;
+            record_out <= 1'b0;
+        end else if (!test) begin
+            record     <= {1'b1, valid, error, overflow, count_mos, count_mim, record_parity};
+            record_out <= 1'b0;
+        end else if (shift) begin
+            record     <= {record[23:0], 1'b0};
+            record_out <= record[24];
+        end
+    end
+
+    assign sdo = test & record_out;
 
 endmodule

@@ -31,7 +31,9 @@ module kurtau_seq_tb;
 
     int passed = 0;
     int failed = 0;
+    int unknown_cycles = 0;
     int unknown_outputs = 0;
+    int sdo_without_test = 0;
     bit reset_seen = 1'b0;
 
     task automatic check(input bit condition, input string what);
@@ -51,9 +53,20 @@ module kurtau_seq_tb;
     wire [28:0] outputs = {pd, sel_mos, sel_mim, kick, clamp, valid, error,
                            overflow, sdo, count_mos, count_mim};
 
-    // Sampled on the falling edge, away from the registers' updates.
+    // Sampled on the falling edge, away from the registers' updates. Each
+    // output bit that is ever X or Z counts once.
+    logic [28:0] ever_unknown = '0;
+
     always @(negedge clk)
-        if (reset_seen && $isunknown(outputs)) unknown_outputs++;
+        if (reset_seen && $isunknown(outputs)) begin
+            unknown_cycles++;
+            for (int i = 0; i < 29; i++)
+                if ($isunknown(outputs[i])) ever_unknown[i] = 1'b1;
+        end
+
+    // TEST changes on the falling edge, so SDO is watched on the rising one.
+    always @(posedge clk)
+        if (reset_seen && !test && sdo !== 1'b0) sdo_without_test++;
 
     // ------------------------------------------------------------------------
     // Comparator model
@@ -144,6 +157,69 @@ module kurtau_seq_tb;
     endtask
 
     // ------------------------------------------------------------------------
+    // Test-mode record
+    // ------------------------------------------------------------------------
+
+    // The tester changes TEST and SHIFT on the falling edge and samples SDO
+    // there, half a clock after each shift. SHIFT pauses for four clocks after
+    // bit 12, and a full read shifts once more past the end.
+    logic [24:0] record_bits;
+    logic [24:0] record_last;
+    logic        record_paused;
+    logic        record_tail;
+    logic        record_dropped;
+
+    task automatic read_record(input int length = 25);
+        @(negedge clk);
+        test  = 1'b1;
+        shift = 1'b1;
+        for (int i = 24; i > 24 - length; i--) begin
+            @(negedge clk);
+            record_bits[i] = sdo;
+            if (i == 13) begin
+                shift = 1'b0;
+                repeat (4) @(negedge clk);
+                record_paused = (sdo === record_bits[i]);
+                shift = 1'b1;
+            end
+        end
+        if (length == 25) begin
+            @(negedge clk);
+            record_tail = sdo;
+        end
+        shift = 1'b0;
+        test  = 1'b0;
+        #(1.0);
+        record_dropped = (sdo === 1'b0);
+    endtask
+
+    // Fields against the parallel outputs, then a second read after TEST was
+    // dropped for one clock.
+    task automatic check_record(input string name);
+        logic [24:0] first;
+
+        read_record();
+        first = record_bits;
+        check(first[24] === 1'b1, $sformatf("%s: record start bit 1", name));
+        check(first[23:21] === {valid, error, overflow},
+              $sformatf("%s: record VALID ERROR OVERFLOW %b against %b%b%b",
+                        name, first[23:21], valid, error, overflow));
+        check(first[20:11] === count_mos,
+              $sformatf("%s: record count_mos %0d against %0d", name, first[20:11], count_mos));
+        check(first[10:1] === count_mim,
+              $sformatf("%s: record count_mim %0d against %0d", name, first[10:1], count_mim));
+        check(!$isunknown(first) && ^first === 1'b0,
+              $sformatf("%s: record %b has even parity", name, first));
+        check(record_paused, $sformatf("%s: SDO holds while SHIFT is low", name));
+        check(record_tail === 1'b0, $sformatf("%s: SDO 0 after the 25th bit", name));
+        check(record_dropped, $sformatf("%s: SDO low as soon as TEST falls", name));
+
+        read_record();
+        check(record_bits === first, $sformatf("%s: record read again after TEST low", name));
+        record_last = first;
+    endtask
+
+    // ------------------------------------------------------------------------
     // One full measurement
     // ------------------------------------------------------------------------
 
@@ -185,6 +261,7 @@ module kurtau_seq_tb;
         check(t_valid - t_start < 70000.0,
               $sformatf("%s: t_valid %.3f us after START, under 70 us", name, (t_valid - t_start) / 1000.0));
         check_idle_outputs($sformatf("after VALID in %s", name));
+        check_record(name);
     endtask
 
     // ------------------------------------------------------------------------
@@ -208,17 +285,24 @@ module kurtau_seq_tb;
         check(!$isunknown(outputs), "no output X or Z after reset");
         check_idle_outputs("after reset");
 
-        // Typical period
-        oscillate(2000.0, 2000.0, 300.0);
+        // Typical periods
+        oscillate(2020.0, 2050.0, 300.0);
         #(1000.0);
-        measure(2000.0, 2000.0, "2.0 us");
+        measure(2020.0, 2050.0, "typical 2.02/2.05 us");
 
-        // Status held until the next START
+        // Status and record held until the next START
         hold_mos = count_mos;
         hold_mim = count_mim;
         #(20000.0);
         check(valid && count_mos == hold_mos && count_mim == hold_mim && pd,
               "VALID and counts held 20 us after the measurement");
+        read_record();
+        check(record_bits === record_last, "record held 20 us after the measurement");
+        read_record(2);
+        check(record_bits[24:23] === 2'b11 && record_dropped,
+              "read stopped after VALID: SDO low as soon as TEST falls");
+        read_record();
+        check(record_bits === record_last, "full record read after a stopped read");
 
         // Second START with a slower MIM path, and START ignored meanwhile
         oscillate(2000.0, 2200.0, 410.0);
@@ -228,6 +312,10 @@ module kurtau_seq_tb;
                 #(500.0);
                 check(!valid && count_mos == 0 && count_mim == 0,
                       "second START clears VALID and the counts");
+                read_record();
+                check(record_bits === 25'b1_000_0000000000_0000000000_1,
+                      $sformatf("record during the warm-up %b: start bit, status and counts cleared, parity 1",
+                                record_bits));
                 #(29000.0);
                 pulse_start();
                 check(!pd, "START during the MOS count is ignored");
@@ -238,15 +326,18 @@ module kurtau_seq_tb;
         join_none
         measure(2000.0, 2200.0, "2.0/2.2 us");
 
-        // Slow corner periods
-        oscillate(2270.0, 2630.0, 500.0);
+        // Corner periods of the extracted core
+        oscillate(2230.0, 2640.0, 500.0);
         #(3000.0);
-        measure(2270.0, 2630.0, "2.27/2.63 us");
+        measure(2230.0, 2640.0, "ss_cold 2.23/2.64 us");
 
-        // Fast corner periods
-        oscillate(1760.0, 1510.0, 700.0);
+        oscillate(1790.0, 1550.0, 700.0);
         #(3000.0);
-        measure(1760.0, 1510.0, "1.76/1.51 us");
+        measure(1790.0, 1550.0, "ff_hot 1.79/1.55 us");
+
+        oscillate(1650.0, 1470.0, 200.0);
+        #(3000.0);
+        measure(1650.0, 1470.0, "ss_cold_low_rc 1.65/1.47 us");
 
         // Saturated MIM count, still valid
         oscillate(2000.0, 4500.0, 900.0);
@@ -256,6 +347,7 @@ module kurtau_seq_tb;
         check(valid && !error && overflow && count_mim == 1023 && near(count_mos, 512.0, 1.0),
               $sformatf("4.5 us MIM: VALID, OVERFLOW, count_mim %0d saturated, count_mos %0d",
                         count_mim, count_mos));
+        check_record("4.5 us MIM");
 
         // Saturated MOS count, then the watchdog
         oscillate(5500.0, 5500.0, 1100.0);
@@ -275,6 +367,7 @@ module kurtau_seq_tb;
         check(near(t_error - t_pd_fall, WATCHDOG * CLOCK_NS, 0.01),
               $sformatf("5.5 us: ERROR %.3f us after pd", (t_error - t_pd_fall) / 1000.0));
         check_idle_outputs("after ERROR");
+        check_record("5.5 us");
 
         // Dead oscillator, low and high
         for (int level = 0; level < 2; level++) begin
@@ -296,6 +389,7 @@ module kurtau_seq_tb;
                   $sformatf("dead oscillator at %0d: ERROR %.3f us after START",
                             level, (t_error - t_start) / 1000.0));
             check_idle_outputs($sformatf("after the watchdog, cmp at %0d", level));
+            check_record($sformatf("dead oscillator at %0d", level));
         end
         cmp = 1'b0;
 
@@ -329,8 +423,11 @@ module kurtau_seq_tb;
         measure(2000.0, 2000.0, "after reset");
 
         running = 1'b0;
+        unknown_outputs = $countones(ever_unknown);
         check(unknown_outputs == 0,
-              $sformatf("no output X or Z in any cycle after the first reset (%0d cycles)", unknown_outputs));
+              $sformatf("no output X or Z in any cycle after the first reset (%0d cycles)", unknown_cycles));
+        check(sdo_without_test == 0,
+              $sformatf("SDO low at every clock with TEST low (%0d clocks high)", sdo_without_test));
 
         $display("failures = %0d", failed);
         $display("unknown_outputs = %0d", unknown_outputs);
