@@ -27,3 +27,15 @@ build/rtl/kurtau_seq_tb.vvp: tests/logic/kurtau_seq_tb.sv $(SEQ_RTL)
 .PHONY: test-seq
 test-seq: build/rtl/kurtau_seq_tb.vvp
 	$(VVP) -n $<
+
+# ------------------------------------------------------------------------------
+# Test-mode records
+# ------------------------------------------------------------------------------
+
+build/rtl/kurtau_seq_records.vvp: tests/logic/kurtau_seq_records_tb.sv $(SEQ_RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -s kurtau_seq_records_tb -o $@ $^
+
+.PHONY: records
+records: build/rtl/kurtau_seq_records.vvp
+	$(VVP) -n $< +records=tests/cases/records.txt
