@@ -77,9 +77,12 @@ a finding is not built yet, the row says so, and the part stands in
      - Counters saturate and set OVERFLOW, the watchdog sets ERROR, and
        ``kurtau.code`` rejects an invalid lambda or target and warns when it
        saturates.
-     - Icarus testbench ``tests/logic/kurtau_seq_tb.sv`` (dead oscillator,
-       5.5 us period), ``tests/test_firmware.py``. The record's parser is not
-       built yet (pending ``test-mode-record``).
+     - logic bench, rows ``logic_bench`` and ``logic_reset``: Icarus
+       testbench ``tests/logic/kurtau_seq_tb.sv`` (dead oscillator, 5.5 us
+       period, 4.5 us MIM period, and the record of each);
+       ``tests/test_firmware.py``; records ``dead_oscillator``,
+       ``period_5u5`` and ``mim_4u5`` of ``make records``, which
+       ``kurtau.tester.parse`` rejects (``tests/test_records.py``).
    * - 7
      - The reference's middle node, left to settle through 1 MOhm, is still
        0.17 V off at 16 us.
@@ -116,8 +119,12 @@ a finding is not built yet, the row says so, and the part stands in
      - medium
      - The record is 25 bits: a start bit, VALID, ERROR, OVERFLOW, the two
        counts MSB first, and even parity over all 24 bits before it.
-       ``parse()`` is to be tested on a record shifted out of the RTL.
-     - not built yet (pending ``test-mode-record``).
+       ``parse()`` is tested on records shifted out of the RTL.
+     - logic bench, row ``logic_bench``: the testbench checks every field
+       and the parity of the record after each measurement;
+       ``tests/test_tester.py``; records of ``make records`` at the typical,
+       ss_cold and ff_hot periods and a truncated read, parsed and rebuilt
+       from the RTL in ``tests/test_records.py``.
    * - 12
      - At ss, 1.62 V, 0 C with low-R, low-C passives the ring decayed from its
        kick (44 and 17 mV at the count starts), and the integrator loops had

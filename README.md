@@ -86,7 +86,7 @@ counts, lambda and the code. The second runs every test.
 | Tool | Use |
 |---|---|
 | ngspice 45 with d_cosim | every testbench; the sequencer runs in Icarus through d_cosim |
-| Icarus Verilog 13 | the sequencer image for d_cosim and its self-checking testbench |
+| Icarus Verilog 13 | the sequencer image for d_cosim, its self-checking testbench and the test-mode records |
 | SKY130 kit (sky130A, sky130_fd_pr, sky130_fd_sc_hd) under `$PDK_ROOT` | device models and the kit's standard-cell buffers |
 | Python 3.11 with NumPy, pytest and matplotlib | firmware arithmetic, waveform measurements, tests, the waveform plot |
 | signoff | the project's sign-off command (`signoff help`) |
@@ -108,6 +108,7 @@ of the specification are still to be built, the run ends SIGNOFF OPEN, and
 | `make mc` | the same with 10 mismatch samples at each locked corner, recorded in `doc/records/mc.txt` |
 | `make nominal` | writes the firmware constants `kurtau/nominal.py` from the typical run on the extracted core |
 | `make test` | the sequencer's Icarus testbench and the Python tests |
+| `make records` | shifts test-mode records out of the RTL in Icarus into `tests/cases/records.txt` |
 | `make signoff` | `signoff run signoff/kurtau.toml` |
 | `make gds` | draws the core into `build/layout/kurtau_core.gds` (Magic, `layout/kurtau_core.tcl`) |
 | `make layout` | `make gds`, then `signoff run signoff/kurtau_core.toml` (DRC, LVS, extraction, the core's row) and the module testbench at tt on the extracted core |
@@ -120,10 +121,10 @@ of the specification are still to be built, the run ends SIGNOFF OPEN, and
 | `spice/` | one hand-written subcircuit a block, and the module netlist `kurtau_analog.spice` |
 | `layout/` | the Magic script that draws the core |
 | `rtl/` | the sequencer `kurtau_seq.sv` and its d_cosim wrapper |
-| `benches/` | ngspice testbenches (module, stability, startup, powerdown, core) |
-| `kurtau/` | firmware arithmetic, waveform measurements, nominal constants |
+| `benches/` | ngspice testbenches (module, stability, startup, powerdown, core) and the logic bench script |
+| `kurtau/` | firmware arithmetic, record parser, waveform measurements, nominal constants |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | Python tests, the Icarus testbench, and test inputs in `tests/cases/` |
+| `tests/` | Python tests, the Icarus testbenches, and test inputs in `tests/cases/` |
 | `doc/` | design review, design notes and recorded runs |
 
 ## 6 Core layout
@@ -160,3 +161,34 @@ The last two couplings lie in parallel with their own elements, so the
 nominal counts take them in, and they move lambda only by their share times
 the element's corner spread. Design note 14 gives why the replica units
 contact their top plates at the narrowest width.
+
+## 7 Test-mode record
+
+With TEST high, the sequencer shifts a record of its status and counts out on
+SDO. The table below gives its 25 bits in shift order.
+
+| Bit | Field |
+|---|---|
+| 1 | start bit, always 1 |
+| 2, 3, 4 | VALID, ERROR, OVERFLOW |
+| 5 to 14 | count_mos[9:0], MSB first |
+| 15 to 24 | count_mim[9:0], MSB first |
+| 25 | even parity over bits 1 to 24 |
+
+The tester drives TEST and SHIFT synchronously with CLK. At every rising edge
+of CLK with TEST low, the record is loaded from the latched status and counts,
+and it stands still while TEST is high. Each rising edge with TEST and SHIFT
+high puts the next bit on SDO, so bit k can be sampled after the k-th shifting
+edge and before the next one (on the falling edge, for example). Shifts past
+bit 25 give 0. SDO is gated by TEST and is low whenever TEST is low. Because
+the status and counts hold until the next START, a tester can read the same
+record again by dropping TEST for at least one clock. A record read during a
+measurement gives its state so far, with VALID low.
+
+`kurtau.tester.parse(record)` takes the bits in shift order, as a string of 0
+and 1 or a sequence of the integers 0 and 1, and returns
+`Counts(count_mos, count_mim)`. It raises ValueError for a record that is
+truncated, too long or garbled, whose start bit is 0 or whose parity fails,
+whose status is other than VALID alone, or that holds a count of 0 or 1023.
+`make records` writes records shifted out of the RTL in Icarus to
+`tests/cases/records.txt`, which the Python tests parse and rebuild.
