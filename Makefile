@@ -11,7 +11,7 @@ export PYTHONPATH := $(CURDIR)
 
 include rtl/Makefile.inc
 
-.PHONY: all rtl typ corners mc nominal model test signoff gds layout layout-plot clean
+.PHONY: all rtl typ corners mc nominal model datasheet test signoff gds layout layout-plot clean
 
 all: rtl
 
@@ -53,6 +53,24 @@ model: rtl gds
 	@mkdir -p $(RECORDS)
 	{ echo "make model ($(MODEL_RUN))"; echo; $(MODEL_RUN); } | tee $(RECORDS)/model_bench.txt
 	$(PYTHON) tools/model_records.py build/signoff/kurtau.sim.model/spec/model $(MODEL_CORNERS)
+
+# ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+
+# The datasheet reads the spec tables of the last sign-off runs, and runs them
+# once where there are none.
+MODULE_TABLE := build/signoff/kurtau/spec/values.csv
+CORE_TABLE   := build/signoff/kurtau_core/spec/values.csv
+
+$(MODULE_TABLE):
+	$(SIGNOFF) run -j $(shell nproc) $(CONFIG)
+
+$(CORE_TABLE):
+	$(SIGNOFF) run signoff/kurtau_core.toml
+
+datasheet: rtl gds $(MODULE_TABLE) $(CORE_TABLE)
+	$(PYTHON) tools/datasheet.py
 
 # ------------------------------------------------------------------------------
 # Layout

@@ -207,7 +207,39 @@ def main():
 
 
 LOGIC_CURRENT = ""
-RECORD = ""
+RECORD = """\
+With TEST high the sequencer shifts a record of its status and counts out on
+SDO. The table below gives its 25 bits in shift order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 50
+
+   * - Bit
+     - Field
+   * - 1
+     - start bit, always 1
+   * - 2, 3, 4
+     - VALID, ERROR, OVERFLOW
+   * - 5 to 14
+     - count_mos[9:0], MSB first
+   * - 15 to 24
+     - count_mim[9:0], MSB first
+   * - 25
+     - even parity over bits 1 to 24
+
+The tester drives TEST and SHIFT synchronously with CLK. At every rising edge
+of CLK with TEST low the record is loaded from the latched status and counts,
+and it stands still while TEST is high. Each rising edge with TEST and SHIFT
+high puts the next bit on SDO, so bit k is sampled after the k-th shifting
+edge and before the next one. Shifts past bit 25 give 0, and SDO is low
+whenever TEST is low. The status and counts hold until the next START, so the
+same record can be read again after TEST has been low for one clock.
+``kurtau.tester.parse(record)`` returns both counts and raises ValueError for
+a record that is truncated, too long or garbled, whose start bit is 0 or whose
+parity fails, whose status is other than VALID alone, or that holds a count of
+0 or 1023, which a dead or stopped oscillator leaves.
+"""
 
 TEMPLATE = """\
 .. ==============================================================================

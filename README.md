@@ -88,7 +88,7 @@ counts, lambda and the code. The second runs every test.
 | ngspice 45 with d_cosim | every testbench; the sequencer runs in Icarus through d_cosim |
 | Icarus Verilog 13 | the sequencer image for d_cosim, its self-checking testbench and the test-mode records |
 | SKY130 kit (sky130A, sky130_fd_pr, sky130_fd_sc_hd) under `$PDK_ROOT` | device models and the kit's standard-cell buffers |
-| Python 3.11 with NumPy, pytest and matplotlib | firmware arithmetic, waveform measurements, tests, the waveform plot |
+| Python 3.11 with NumPy, pytest and matplotlib | firmware arithmetic, waveform measurements, the behavioural model, tests, the plots |
 | signoff | the project's sign-off command (`signoff help`) |
 | Magic 8.3 with the kit's device generators | the core's layout script, and through signoff its DRC and extraction |
 | netgen 1.5 | LVS of the core, through signoff |
@@ -109,6 +109,8 @@ of the specification are still to be built, the run ends SIGNOFF OPEN, and
 | `make nominal` | writes the firmware constants `kurtau/nominal.py` from the typical run on the extracted core |
 | `make test` | the sequencer's Icarus testbench and the Python tests |
 | `make records` | shifts test-mode records out of the RTL in Icarus into `tests/cases/records.txt` |
+| `make model` | the model testbench at the four corners, then the model's long records over target codes 48 to 127 and 4000 clock phases and jitter draws, in `doc/records/model.txt` |
+| `make datasheet` | writes `doc/datasheet.rst` and its plots from the sign-off run (running it first if there is none) and the model's records |
 | `make signoff` | `signoff run signoff/kurtau.toml` |
 | `make gds` | draws the core into `build/layout/kurtau_core.gds` (Magic, `layout/kurtau_core.tcl`) |
 | `make layout` | `make gds`, then `signoff run signoff/kurtau_core.toml` (DRC, LVS, extraction, the core's row) and the module testbench at tt on the extracted core |
@@ -121,11 +123,11 @@ of the specification are still to be built, the run ends SIGNOFF OPEN, and
 | `spice/` | one hand-written subcircuit a block, and the module netlist `kurtau_analog.spice` |
 | `layout/` | the Magic script that draws the core |
 | `rtl/` | the sequencer `kurtau_seq.sv` and its d_cosim wrapper |
-| `benches/` | ngspice testbenches (module, stability, startup, powerdown, core) and the logic bench script |
-| `kurtau/` | firmware arithmetic, record parser, waveform measurements, nominal constants |
+| `benches/` | ngspice testbenches (module, stability, startup, powerdown, core), the model's block decks and the logic bench script |
+| `kurtau/` | firmware arithmetic, record parser, waveform measurements, nominal constants, the behavioural model and its testbench |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | Python tests, the Icarus testbenches, and test inputs in `tests/cases/` |
-| `doc/` | design review, design notes and recorded runs |
+| `doc/` | datasheet, design review, design notes and recorded runs |
 
 ## 6 Core layout
 
@@ -192,3 +194,26 @@ truncated, too long or garbled, whose start bit is 0 or whose parity fails,
 whose status is other than VALID alone, or that holds a count of 0 or 1023.
 `make records` writes records shifted out of the RTL in Icarus to
 `tests/cases/records.txt`, which the Python tests parse and rebuild.
+
+## 8 Behavioural model
+
+`kurtau/model.py` forms each path's ring loop gain from the drawn core's
+admittances (ring resistors, path elements and the loads at the virtual
+grounds), each OTA's open-loop gain fitted with two poles and a zero on its
+real load, and the limiter's conductance G, and solves L(jw, G) = 1 for the
+frequency and G together. It adds the comparator's delay as a function of the
+input slope, counts with the clock phase of the transistor run it is compared
+with, and estimates the count jitter from the opened ring's output noise
+(.noise), because ngspice devices are silent in a transient. The model
+testbench (`python3 -m kurtau.modelbench`, bench `model`) runs the block decks
+`benches/model_*.sp` and the module testbench through the corner's header and
+cells, and prints `ratio_err_pct` (row model_count_ratio) and `codes_err_pct`
+(stretch row tracking_codes). Over the four corners the model's count ratio is
+within 0.18% of the transistors' (`doc/records/model_bench.txt`). At ff_hot
+and ss_cold_low_rc target codes above 108 and 111 call for codes beyond the
+7-bit bank and saturate, so the stretch row reads -15.1% there. Up to those
+codes the worst tracking error of the model is -1.7%, and at ss_cold +1.9%
+(`doc/records/model.txt`).
+
+The datasheet, `doc/datasheet.rst`, is written by `make datasheet`.
+
