@@ -1,0 +1,5 @@
+# ==============================================================================
+# pad_ties.tcl : placement padding of the kit's tie cell
+# ==============================================================================
+
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1
