@@ -11,7 +11,7 @@ export PYTHONPATH := $(CURDIR)
 
 include rtl/Makefile.inc
 
-.PHONY: all rtl typ corners mc nominal test signoff gds layout layout-plot clean
+.PHONY: all rtl typ corners mc nominal test signoff gds layout layout-plot flow clean
 
 all: rtl
 
@@ -67,6 +67,20 @@ layout: rtl $(CORE)
 
 layout-plot: $(CORE)
 	$(PYTHON) tools/plot_layout.py $(CORE) doc/layout.png
+
+# ------------------------------------------------------------------------------
+# Sequencer flow
+# ------------------------------------------------------------------------------
+
+FLOW_RUN  := $(SIGNOFF) sim $(CONFIG) flow
+FLOW_TIME := run time: %e s wall, %U s user, %S s system
+
+# The record is written first and shown after, so that make sees the exit
+# status of the run and not that of a pipe.
+flow:
+	@mkdir -p $(RECORDS)
+	{ echo "make flow ($(FLOW_RUN))"; echo; /usr/bin/time -f "$(FLOW_TIME)" $(FLOW_RUN) 2>&1; } >$(RECORDS)/flow.txt; \
+	status=$$?; cat $(RECORDS)/flow.txt; exit $$status
 
 # ------------------------------------------------------------------------------
 # Checks

@@ -15,8 +15,9 @@ export VERILOG_FILES      = $(FLOW_DIR)/../rtl/kurtau_seq.sv
 export SDC_FILE           = $(FLOW_DIR)/kurtau_seq.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# The stock flow takes the SDC's period for ABC's target in picoseconds, which
-# is a factor of 1000 short on sky130.
+# ABC maps for area, because the period leaves ample slack. The stock flow
+# would read the SDC's period, in ns, as ABC's target in picoseconds, so the
+# target is given here in case a speed script is chosen.
 export ABC_AREA               = 1
 export ABC_CLOCK_PERIOD_IN_PS = 31250
 

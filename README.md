@@ -93,6 +93,8 @@ counts, lambda and the code. The second runs every test.
 | Magic 8.3 with the kit's device generators | the core's layout script, and through signoff its DRC and extraction |
 | netgen 1.5 | LVS of the core, through signoff |
 | KLayout 0.30 and its Python module | the kit's DRC deck through signoff, and the layout picture |
+| Yosys 0.69 with its slang frontend | synthesis of the sequencer in the flow |
+| OpenROAD 26Q2 and OpenROAD-flow-scripts under `$FLOW_HOME` | the sequencer's placement, routing, timing and power |
 
 signoff judges every row of the specification over the corners and mismatch.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. While parts
@@ -112,6 +114,7 @@ of the specification are still to be built, the run ends SIGNOFF OPEN, and
 | `make gds` | draws the core into `build/layout/kurtau_core.gds` (Magic, `layout/kurtau_core.tcl`) |
 | `make layout` | `make gds`, then `signoff run signoff/kurtau_core.toml` (DRC, LVS, extraction, the core's row) and the module testbench at tt on the extracted core |
 | `make layout-plot` | writes the picture `doc/layout.png` of the drawn core |
+| `make flow` | the sequencer through the OpenROAD flow (bench `flow`), recorded in `doc/records/flow.txt` |
 
 ## 5 Layout of the repository
 
@@ -120,6 +123,7 @@ of the specification are still to be built, the run ends SIGNOFF OPEN, and
 | `spice/` | one hand-written subcircuit a block, and the module netlist `kurtau_analog.spice` |
 | `layout/` | the Magic script that draws the core |
 | `rtl/` | the sequencer `kurtau_seq.sv` and its d_cosim wrapper |
+| `flow/` | the OpenROAD flow script of the sequencer, its settings, SDC and report script |
 | `benches/` | ngspice testbenches (module, stability, startup, powerdown, core) |
 | `kurtau/` | firmware arithmetic, waveform measurements, nominal constants |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
@@ -160,3 +164,52 @@ The last two couplings lie in parallel with their own elements, so the
 nominal counts take them in, and they move lambda only by their share times
 the element's corner spread. Design note 14 gives why the replica units
 contact their top plates at the narrowest width.
+
+## 7 Sequencer flow
+
+The sequencer kurtau_seq is synthesised, placed and routed by the stock
+OpenROAD-flow-scripts on sky130hd from whatever `rtl/kurtau_seq.sv` holds,
+with Yosys reading the RTL through read_slang. `flow/kurtau_seq.sh FOLDER`
+runs the flow to the routed design inside FOLDER, with an empty HOME and two
+threads, and then times the routed design in one OpenROAD session for each
+corner. Each session loads one Liberty corner, extracts the routed parasitics
+with the matching OpenRCX rules, and reads the SDC. signoff runs the script as
+the bench `flow`, and `make flow` runs that bench alone.
+
+The three sessions are listed in the table below.
+
+| Session | Liberty | Extraction rules | Reports |
+|---|---|---|---|
+| slow | ss_100C_1v60 | max (calibre) | setup and hold slack |
+| fast | ff_n40C_1v95 | min (calibre) | setup and hold slack |
+| typical | tt_025C_1v80 | nom (calibre) | total power |
+
+The flow itself repairs the slow and fast corners together, with a hold
+margin of 0.1 ns. The SDC sets a 32 MHz clock on clk with an uncertainty of
+0.2 ns for setup and 0.05 ns for hold, and a 5% derate, early and late, on
+cells and nets. The inputs come from tester pins and the comparator, none of
+them timed to clk, so their input delays and the output delays take a third
+of the period outside the block. After the clock tree is built they count
+from the clock's mean arrival at the registers. The die is 100 um x 100 um
+with the core 5 um inside it.
+
+The table below gives the figures of the last run (`doc/records/flow.txt`),
+which come from the routed sequencer.
+
+| Figure | Value |
+|---|---|
+| violations after detailed routing | 0 |
+| worst setup slack, slow corner | 18.73 ns |
+| worst hold slack, slow corner | 0.337 ns |
+| worst setup slack, fast corner | 20.03 ns |
+| worst hold slack, fast corner | 0.121 ns |
+| logic supply current at 32 MHz, typical | 104.0 uA |
+| run time, two threads | 90 s wall, 2.0 min of CPU time |
+
+The current is the total of report_power divided by 1.8 V. No workload is
+simulated, so every input is given OpenSTA's default activity of 0.1
+transitions a clock cycle at a duty of 0.5, which the logic propagates, and
+the current is an estimate. The clock tree and the registers draw 99% of it,
+so the activity moves it little (twice the input activity adds 1.7%). The
+project's goal holds this current plus the measuring current of the module
+testbench at tt (578 uA) to 750 uA, and the sum is 682 uA.
