@@ -233,20 +233,21 @@ which come from the routed sequencer.
 | Figure | Value |
 |---|---|
 | violations after detailed routing | 0 |
-| worst setup slack, slow corner | 18.73 ns |
-| worst hold slack, slow corner | 0.337 ns |
-| worst setup slack, fast corner | 20.03 ns |
-| worst hold slack, fast corner | 0.121 ns |
-| logic supply current at 32 MHz, typical | 104.0 uA |
-| run time, two threads | 90 s wall, 2.0 min of CPU time |
+| worst setup slack, slow corner | 8.51 ns |
+| worst hold slack, slow corner | 0.373 ns |
+| worst setup slack, fast corner | 9.64 ns |
+| worst hold slack, fast corner | 0.143 ns |
+| logic supply current at 32 MHz, typical | 130.1 uA |
+| run time, two threads | 127 s wall, 2.8 min of CPU time |
 
 The current is the total of report_power divided by 1.8 V. No workload is
 simulated, so every input is given OpenSTA's default activity of 0.1
 transitions a clock cycle at a duty of 0.5, which the logic propagates, and
-the current is an estimate. The clock tree and the registers draw 99% of it,
-so the activity moves it little (twice the input activity adds 1.7%). The
+the current is an estimate. The clock tree and the registers draw nearly all
+of it, so the activity moves it little. The worst setup path runs from TEST
+through the gate of SDO, which spends both port budgets. The
 project's goal holds this current plus the measuring current of the module
-testbench at tt (578 uA) to 750 uA, and the sum is 682 uA.
+testbench at tt (578 uA) to 750 uA, and the sum is 708 uA.
 
 ## 9 Behavioural model
 
