@@ -102,9 +102,12 @@ a finding is not built yet, the row says so, and the part stands in
    * - 9
      - The logic's own current is outside ``idd_meas_ua``.
      - low
-     - The flow's power report at 32 MHz is to be added to the measuring
-       current.
-     - not built yet (pending ``flow``).
+     - The flow's power report at 32 MHz gives the logic's current (130 uA,
+       an estimate at the default switching activity), which is added to the
+       measuring current.
+     - flow bench, row ``logic_current``, and the project goal
+       ``measuring_current_with_logic_ua`` (at most 750 uA, 708 uA with the
+       module at tt).
    * - 10
      - With the clamp held until 14 us the integrators have no feedback
        capacitor before then, and the kick was spent at 0 before vcm and bias
