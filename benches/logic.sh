@@ -9,7 +9,7 @@ image=$run/kurtau_seq_tb.vvp
 log=$run/kurtau_seq_tb.log
 
 # Build
-iverilog -g2012 -s kurtau_seq_tb -o "$image" tests/logic/kurtau_seq_tb.sv rtl/kurtau_seq.sv
+iverilog -g2012 -grelative-include -s kurtau_seq_tb -o "$image" tests/logic/kurtau_seq_tb.sv rtl/kurtau_seq.sv
 
 # Run
 # The testbench exits 1 when a check fails, which the rows judge, so only

@@ -70,7 +70,7 @@ def test_records_rebuild_from_the_rtl(tmp_path):
 
     image = tmp_path / "records.vvp"
     rebuilt = tmp_path / "records.txt"
-    subprocess.run(["iverilog", "-g2012", "-s", "kurtau_seq_records_tb", "-o", str(image), str(BENCH), str(RTL)],
+    subprocess.run(["iverilog", "-g2012", "-grelative-include", "-s", "kurtau_seq_records_tb", "-o", str(image), str(BENCH), str(RTL)],
                    check=True, cwd=tmp_path, timeout=120)
     subprocess.run(["vvp", "-n", str(image), f"+records={rebuilt}"], check=True, cwd=tmp_path, timeout=300)
     assert rebuilt.read_text() == RECORDS.read_text()
