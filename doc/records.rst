@@ -299,3 +299,18 @@ code. At ff_hot and ss_cold_low_rc lambda is 1.17 and 1.14, so the codes stay
 within the bank only up to N = 108 and 111. Up to there the worst error is
 -1.54% and -1.71%, and beyond it the saturated code reaches -15.1% and -13.0%
 at N = 127. That part of the stretch row is out of reach with a 7-bit bank.
+
+10. Release bar
+---------------
+
+``signoff run --release`` was run once on each configuration, on the design
+as merged before the two sequencer testbenches were given one shared harness
+(``doc/records/release.txt``). ``signoff/kurtau_core.toml`` ended SIGNOFF PASS
+(DRC, LVS, extraction, the path capacitance row and the layout fault).
+``signoff/kurtau.toml`` ended SIGNOFF PASS in 12 minutes 51 s on 8 cores, with
+81 minutes of CPU time: 23 of 23 rows met, the goal on the measuring current
+with the logic met at 708 uA, and all three planted faults of the module
+caught. The stretch row tracking_codes is printed as missed (-15.1% at
+ff_hot) and gates nothing. Its misses are the target codes above 108 at
+ff_hot and above 111 at ss_cold_low_rc, where the code saturates at 127, so no
+design of the oscillator can meet them with a 7-bit bank (section 9).
