@@ -165,7 +165,13 @@ The whole ``signoff run -j 8 signoff/kurtau.toml`` took 12 minutes 59 s on 8
 cores, with 97 minutes of CPU time, and ``signoff run signoff/kurtau_core.toml``
 took 18 s. The whole ``.ci/run`` on a clean clone, both configurations and
 the tests included, took 10 minutes 43 s on 8 cores with 77 minutes of CPU
-time. On 2 cores the same work would take about 40 to 50 minutes.
+time. With the model testbench, the logic bench, the sequencer's flow, four
+planted faults and the datasheet added, ``.ci/run`` on a clean clone with an
+empty HOME took 15 minutes 51 s on 8 cores with 99 minutes of CPU time, and
+both configurations ended SIGNOFF PASS. One model testbench run takes about
+3 minutes of one core (its module run included), and the flow 2.8 minutes of
+CPU time on two threads. On 2 cores the whole of CI would take about 50 to 60
+minutes.
 
 6. Stability
 ------------

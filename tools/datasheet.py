@@ -127,14 +127,33 @@ def corner_table(figures):
                       ["Corner", "count_mos", "count_mim", "lambda", "code", "tracking (%)", "t_valid (us)"], lines)
 
 
+def logic_current(values):
+    """The measuring current with the logic's share added, as the project's goal bounds it."""
+    analog = [value for where, value in values.get("supply_current_measuring", []) if where == "tt"]
+    logic = [value for where, value in values.get("logic_current", []) if where == "tt"]
+    if len(analog) != 1 or len(logic) != 1:
+        raise DatasheetError("the run holds no single measuring current and logic current at tt")
+    return (f"The module testbench draws {analog[0]:.0f} uA while measuring at tt, and the sequencer's "
+            f"flow power report\nadds {logic[0]:.0f} uA at 32 MHz (an estimate at the default switching "
+            f"activity), so the\nmeasuring current with the logic is {analog[0] + logic[0]:.0f} uA "
+            f"against the limit of 750 uA.\n")
+
+
 def model_summary():
+    """One line a corner from the model's long records: the worst error, and where codes saturate."""
     path = ROOT / "doc" / "records" / "model.txt"
     if not path.is_file():
         raise DatasheetError(f"{path} is missing; run make model first")
-    lines = [line for line in path.read_text().splitlines() if "worst tracking error" in line]
-    if len(lines) != len(CORNERS):
-        raise DatasheetError(f"{path} holds {len(lines)} corner summaries, not {len(CORNERS)}")
-    return lines
+    found, corner = {}, None
+    for line in path.read_text().splitlines():
+        head = line.split(":")[0]
+        if head in CORNERS:
+            corner = head
+        elif corner and line.strip().startswith(("worst tracking error", "codes stay")):
+            found.setdefault(corner, []).append(line.strip())
+    if sorted(found) != sorted(CORNERS) or any(len(lines) != 2 for lines in found.values()):
+        raise DatasheetError(f"{path} does not hold both summary lines for each of {', '.join(CORNERS)}")
+    return [f"{corner}: {'; '.join(found[corner])}" for corner in CORNERS]
 
 
 # ------------------------------------------------------------------------------
@@ -175,9 +194,9 @@ def document(rows, values, core_values, figures, model_lines):
     return TEMPLATE.format(
         run=RUN_NAME, core_run=CORE_RUN_NAME,
         characteristics=characteristics(rows, values), corners=corner_table(figures),
-        model="\n".join(f"- {line.strip()}" for line in model_lines),
+        model="\n".join(f"- {line}" for line in model_lines),
         mos_nom=nominal.MOS_NOM, mim_nom=nominal.MIM_NOM, c_mos=nominal.C_MOS_NOM_PF, c_rep=nominal.C_REP_NOM_PF,
-        core_ratio=f"{core:.3f}", logic_current=LOGIC_CURRENT, record=RECORD)
+        core_ratio=f"{core:.3f}", logic_current=logic_current(values), record=RECORD)
 
 
 def main():
@@ -189,6 +208,7 @@ def main():
         if "path_capacitance_ratio" not in core_values:
             raise DatasheetError(f"{CORE_RUN_NAME} left no path_capacitance_ratio")
         figures = {corner: corner_figures(corner) for corner in CORNERS}
+        logic_current(values)
         model_lines = model_summary()
     except (DatasheetError, measure.MeasureError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
@@ -206,7 +226,6 @@ def main():
     return 0
 
 
-LOGIC_CURRENT = ""
 RECORD = """\
 With TEST high the sequencer shifts a record of its status and counts out on
 SDO. The table below gives its 25 bits in shift order.
@@ -370,10 +389,11 @@ three where a row asks for them.
 The table gives each row of the specification and of the project with its
 least, typical and greatest value over the corners, samples and ramps of
 ``{run}``. The typical value is the one at tt nearest the limit, and a row
-that is judged with mismatch alone gives none. The source column says what was simulated: the extracted core with
-the other blocks on their schematics, the behavioural model, the sequencer's
-RTL in Icarus, or the routed sequencer. The sign-off command itself labels the
-module rows "on the schematic", because not every block is drawn.
+that is judged with mismatch alone gives none. The source column says what
+was simulated: the extracted core with the other blocks on their schematics,
+the behavioural model, the sequencer's RTL in Icarus, or the routed
+sequencer. The sign-off command itself labels the module rows "on the
+schematic", because not every block is drawn.
 
 {characteristics}
 {logic_current}

@@ -1,0 +1,41 @@
+# ==============================================================================
+# test_datasheet.py : readings of the datasheet generator
+# ==============================================================================
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+SPEC = importlib.util.spec_from_file_location("datasheet", Path(__file__).resolve().parent.parent / "tools" / "datasheet.py")
+datasheet = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(datasheet)
+
+
+def test_values_by_row_and_where(tmp_path):
+    table = tmp_path / "values.csv"
+    table.write_text("row,where,value,unit,netlist\nt,tt,0.5,%,schematic\nt,ss_cold,1.5,%,schematic\n")
+    assert datasheet.values_of(table) == {"t": [("tt", 0.5), ("ss_cold", 1.5)]}
+
+
+def test_garbled_or_missing_values_fail(tmp_path):
+    table = tmp_path / "values.csv"
+    table.write_text("row,where,value,unit,netlist\nt,tt,abc,%,schematic\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.values_of(table)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.values_of(tmp_path / "absent.csv")
+
+
+def test_typical_is_the_value_nearest_the_limit_in_either_order():
+    assert datasheet.nearest_limit({"min": 55}, [69.7, 75.9]) == 69.7
+    assert datasheet.nearest_limit({"min": 55}, [75.9, 69.7]) == 69.7
+    assert datasheet.nearest_limit({"max": 5}, [0.83, 0.95]) == 0.95
+    assert datasheet.nearest_limit({"min": -2, "max": 2}, [0.4, -1.1]) == -1.1
+    assert datasheet.nearest_limit({"min": -2, "max": 2}, [-1.1, 0.4]) == -1.1
+
+
+def test_logic_current_is_added_to_the_measuring_current():
+    values = {"supply_current_measuring": [("tt", 578.0)], "logic_current": [("tt", 130.0)]}
+    assert "708 uA" in datasheet.logic_current(values)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.logic_current({"supply_current_measuring": [("tt", 578.0)]})

@@ -33,16 +33,21 @@ where N is the bank code that the front end wants at the typical corner.
 
 The table below is the specification table (`build/signoff/kurtau/spec/table.md`)
 of `signoff run -j 8 signoff/kurtau.toml` as `.ci/run` made it on a clean
-clone, where it ended SIGNOFF OPEN. In every row the oscillator core
-kurtau_core is simulated from its extracted layout (section 6), and every
+clone with an empty HOME, where it ended SIGNOFF PASS, as did
+`signoff run signoff/kurtau_core.toml`. In every module row the oscillator
+core kurtau_core is simulated from its extracted layout (section 6), and every
 other block from its schematic with estimated wire loads. signoff calls such a
 figure "on the schematic", because not every block is drawn. The corners are
 tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C), ff_hot (1.98 V, 70 C,
 low R and C) and the project's own ss_cold_low_rc (ss, 1.62 V, 0 C, low R and
 C), the worst crossing, with 10 fixed-seed mismatch samples at each of the
-first three where a row asks for them. Rows that are not measured stand in
-`signoff/pending` with their reason. The same run of `.ci/run` took 10 min 43 s
-on 8 cores, with 77 minutes of CPU time.
+first three where a row asks for them. The model rows come from the
+behavioural model (section 9), the logic rows from the RTL in Icarus and the
+flow rows from the routed sequencer (section 8). The stretch row on target
+codes 48 to 127 is missed where codes above 108 saturate in the 7-bit bank,
+and gates nothing. The same run of `.ci/run` took 15 min 51 s on 8 cores, with
+99 minutes of CPU time. The datasheet, `doc/datasheet.rst`, is written from
+this table by `make datasheet`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -53,22 +58,24 @@ on 8 cores, with 77 minutes of CPU time.
 | supply current while measuring | at most 750 | 577.88 | uA | tt | 577.88 | 577.88 | met on the schematic |
 | bank at round(lambda x 64) against 64 typical units, reference spread included | at least -6, at most 6 | -0.62 | % | ss_cold sample 4 | -0.62 | 0.50436 | met on the schematic (stretch) |
 | lambda from counts against lambda from ac capacitances, extracted core | at least -1.5, at most 1.5 | -0.84744 | % | ss_cold_low_rc | -0.84744 | 0.73057 | met on the schematic |
-| phase margin, first integrator OTA with its load, both paths | at least 55 | 58.255 | deg | ss_cold_low_rc | 58.255 | 81.89 | met on the schematic |
-| phase margin, second integrator OTA with its load, both paths | at least 55 | 57.942 | deg | ss_cold_low_rc | 57.942 | 81.145 | met on the schematic |
+| phase margin, first integrator OTA with its load, both paths | at least 55 | 58.255 | deg | ss_cold_low_rc | 58.255 | 81.891 | met on the schematic |
+| phase margin, second integrator OTA with its load, both paths | at least 55 | 57.943 | deg | ss_cold_low_rc | 57.943 | 81.146 | met on the schematic |
 | phase margin, inverter OTA with its load | at least 55 | 94.203 | deg | ss_cold_low_rc | 94.203 | 97.03 | met on the schematic |
-| phase margin, park buffer OTA with its load | at least 55 | 63.428 | deg | ff_hot | 63.428 | 85.5 | met on the schematic |
+| phase margin, park buffer OTA with its load | at least 55 | 63.429 | deg | ff_hot | 63.429 | 85.5 | met on the schematic |
 | bias current within 5% of final, after pd is released at the end of the supply ramp | at most 5 | 0.95322 | us | ss_cold tramp=1e-06 | 0.82623 | 0.95322 | met on the schematic |
 | oscillator amplitude 12 us after pd is released, against its final value | at least -10, at most 10 | -0.62404 | % | ss_cold_low_rc tramp=0.0001 | -0.62404 | -0.081595 | met on the schematic |
 | analog power-down current | at most 1 | 0.091435 | uA | ff_hot | 0.091435 | 0.091435 | met on the schematic |
-| model count ratio against the transistor count ratio | at least -1, at most 1 |  | % |  |  |  | not measured |
-| worst tracking error over target codes 48 to 127, model | at least -2, at most 2 |  | % |  |  |  | not measured (stretch) |
-| failed checks of the self-checking sequencer bench | at most 0 |  |  |  |  |  | not measured |
-| outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| model count ratio against the transistor count ratio | at least -1, at most 1 | -0.18353 | % | tt | -0.18353 | 0.17777 | met on the schematic |
+| worst tracking error over target codes 48 to 127, model | at least -2, at most 2 | -15.116 | % | ff_hot | -15.116 | 1.7589 | missed on the schematic (stretch) |
+| failed checks of the self-checking sequencer bench | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack, slow corner, 5% derate | at least 0 | 8.5113 | ns | tt | 8.5113 | 8.5113 | met |
+| worst hold slack, slow corner, 5% derate | at least 0 | 0.3728 | ns | tt | 0.3728 | 0.3728 | met |
+| worst setup slack, fast corner, 5% derate | at least 0 | 9.6352 | ns | tt | 9.6352 | 9.6352 | met |
+| worst hold slack, fast corner, 5% derate | at least 0 | 0.1425 | ns | tt | 0.1425 | 0.1425 | met |
+| integrator OTA gain-bandwidth at 1 MHz on the core's load, both paths | at least 40 | 40.083 | MHz | ss_cold | 40.083 | 40.083 | met on the schematic |
+| logic supply current at 32 MHz, flow power report | at most 200 | 130.11 | uA | tt | 130.11 | 130.11 | met |
 
 ## 2 Set-up
 
@@ -97,9 +104,9 @@ counts, lambda and the code. The second runs every test.
 | OpenROAD 26Q2 and OpenROAD-flow-scripts under `$FLOW_HOME` | the sequencer's placement, routing, timing and power |
 
 signoff judges every row of the specification over the corners and mismatch.
-Its last line is the verdict, and only SIGNOFF PASS is signed off. While parts
-of the specification are still to be built, the run ends SIGNOFF OPEN, and
-`signoff/pending` lists what is not met.
+Its last line is the verdict, and only SIGNOFF PASS is signed off. A run ends
+SIGNOFF OPEN when all that fails is listed in `signoff/pending`, the one list
+of what is not met, which `.ci/run` prints. It holds no row at present.
 
 ## 4 Targets
 
