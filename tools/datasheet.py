@@ -189,14 +189,14 @@ def corner_plot(figures, values, target):
 # Document
 # ------------------------------------------------------------------------------
 
-def document(rows, values, core_values, figures, model_lines):
+def document(rows, values, core_values, figures, model_lines, current):
     core = core_values["path_capacitance_ratio"][0][1]
     return TEMPLATE.format(
         run=RUN_NAME, core_run=CORE_RUN_NAME,
         characteristics=characteristics(rows, values), corners=corner_table(figures),
         model="\n".join(f"- {line}" for line in model_lines),
         mos_nom=nominal.MOS_NOM, mim_nom=nominal.MIM_NOM, c_mos=nominal.C_MOS_NOM_PF, c_rep=nominal.C_REP_NOM_PF,
-        core_ratio=f"{core:.3f}", logic_current=logic_current(values), record=RECORD)
+        core_ratio=f"{core:.3f}", logic_current=current, record=RECORD)
 
 
 def main():
@@ -208,12 +208,12 @@ def main():
         if "path_capacitance_ratio" not in core_values:
             raise DatasheetError(f"{CORE_RUN_NAME} left no path_capacitance_ratio")
         figures = {corner: corner_figures(corner) for corner in CORNERS}
-        logic_current(values)
+        current = logic_current(values)
         model_lines = model_summary()
     except (DatasheetError, measure.MeasureError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
-    text = document(rows + core_rows, values | core_values, core_values, figures, model_lines)
+    text = document(rows + core_rows, values | core_values, core_values, figures, model_lines, current)
     (ROOT / "doc" / "datasheet.rst").write_text(text)
     corner_plot(figures, values, ROOT / "doc" / "corners.png")
     done = subprocess.run([sys.executable, str(ROOT / "tools" / "plot_typ.py"), str(RUN / "spec" / "module" / "tt"),
