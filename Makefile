@@ -79,17 +79,18 @@ datasheet: rtl gds $(MODULE_TABLE) $(CORE_TABLE)
 MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE    := build/layout/kurtau_core.gds
+DRAWN   := $(CORE)
 
 # Magic goes on after an error in a batch script, so the old GDS is removed
 # first and a missing one stops the build.
-$(CORE): layout/kurtau_core.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	rm -f $@
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(@D)/magic.log 2>&1
-	@test -f $@ || { tail -20 $(@D)/magic.log; exit 1; }
-	@grep written $(@D)/magic.log
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(@D)/$*.log 2>&1
+	@test -f $@ || { tail -20 $(@D)/$*.log; exit 1; }
+	@grep written $(@D)/$*.log
 
-gds: $(CORE)
+gds: $(DRAWN)
 
 layout: rtl $(CORE)
 	$(SIGNOFF) run signoff/kurtau_core.toml

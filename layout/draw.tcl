@@ -1,0 +1,143 @@
+# ==============================================================================
+# draw.tcl : drawing procedures shared by the layout scripts
+# ==============================================================================
+
+# ------------------------------------------------------------------------------
+# Drawing primitives
+# ------------------------------------------------------------------------------
+# Coordinates are in um. Device wiring is drawn in the device's own frame and
+# mapped through the current transform (centre, mirror, quarter turn).
+
+set frame {0 0 0 0}
+
+proc grid {v} { expr {int(round($v * 200.0))} }
+
+proc map {x y} {
+    lassign $::frame cx cy flip turn
+    if {$flip} { set x [expr {-$x}] }
+    if {$turn} { lassign [list $y [expr {-$x}]] x y }
+    list [expr {$cx + $x}] [expr {$cy + $y}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    lassign [map $x1 $y1] a b
+    lassign [map $x2 $y2] c d
+    if {$a > $c} { lassign [list $c $a] a c }
+    if {$b > $d} { lassign [list $d $b] b d }
+    box values [grid $a] [grid $b] [grid $c] [grid $d]
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# cut, lower metal, upper metal, cut size
+array set cuts {
+    mcon {li m1 0.17}
+    via1 {m1 m2 0.26}
+    via2 {m2 m3 0.28}
+    via3 {m3 m4 0.32}
+    via4 {m4 m5 1.18}
+}
+
+# Margins are the extra metal on each side, x then y, below and above the cut.
+# A cut's centre is put on the 10 nm grid: Magic writes no cut for a via2 or
+# via3 whose edges fall between grid points.
+proc via {cut x y {lower {0.06 0.06}} {upper {0.06 0.06}}} {
+    lassign $::cuts($cut) bottom top size
+    set h [expr {$size / 2.0}]
+    lassign $lower lx ly
+    lassign $upper ux uy
+    if {[lindex $::frame 3]} { lassign [list $ly $lx $uy $ux] lx ly ux uy }
+    lassign [map $x $y] x y
+    set x [expr {round($x * 100.0) / 100.0}]
+    set y [expr {round($y * 100.0) / 100.0}]
+    set saved $::frame
+    identity
+    rect $bottom [expr {$x-$h-$lx}] [expr {$y-$h-$ly}] [expr {$x+$h+$lx}] [expr {$y+$h+$ly}]
+    rect $top    [expr {$x-$h-$ux}] [expr {$y-$h-$uy}] [expr {$x+$h+$ux}] [expr {$y+$h+$uy}]
+    rect $cut    [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
+    set ::frame $saved
+}
+
+# Metal 3 and 4 landing pads are 0.5 um square for their minimum area.
+proc stack {x y from to} {
+    set order {li m1 m2 m3 m4 m5}
+    set cutnames {mcon via1 via2 via3 via4}
+    for {set k [lsearch $order $from]} {$k < [lsearch $order $to]} {incr k} {
+        set cut [lindex $cutnames $k]
+        switch $cut {
+            via2    { via via2 $x $y {0.06 0.06} {0.11 0.11} }
+            via3    { via via3 $x $y {0.09 0.09} {0.09 0.09} }
+            via4    { via via4 $x $y {0.06 0.06} {0.21 0.21} }
+            default { via $cut $x $y }
+        }
+    }
+}
+
+proc hwire {layer y x1 x2 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+
+# ------------------------------------------------------------------------------
+# Placement
+# ------------------------------------------------------------------------------
+# A generator cell is symmetric about its own origin (the MIM cells about their
+# bounding box), so the centre of the bounding box is the device's origin.
+
+proc place {device name params x y {flip 0} {turn 0} {anchor bottom}} {
+    box values 0 0 0 0
+    magic::gencell sky130::$device $name {*}$params
+    select cell $name
+    if {$turn} { rotate 90 }
+    if {$flip} { sideways }
+    lassign [box values] x1 y1 x2 y2
+    set w [expr {$x2 - $x1}]
+    set h [expr {$y2 - $y1}]
+    set llx [expr {[grid $x] - $w / 2}]
+    switch $anchor {
+        bottom  { set lly [grid $y] }
+        top     { set lly [expr {[grid $y] - $h}] }
+        default { set lly [expr {[grid $y] - $h / 2}] }
+    }
+    move to $llx $lly
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    set ::frame [list [expr {($x1 + $x2) / 400.0}] [expr {($y1 + $y2) / 400.0}] $flip $turn]
+    list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]
+}
+
+proc identity {} { set ::frame {0 0 0 0} }
+
+# ------------------------------------------------------------------------------
+# MIM capacitors
+# ------------------------------------------------------------------------------
+# In a MIM cell centred on its bounding box, A = (S + 1.86) / 2, the capm
+# plate is centred at x = -0.73 and the bottom plate's contact strip at A - 0.26.
+
+proc mimhalf {side} { expr {($side + 1.86) / 2.0} }
+
+proc mim {name side ny x y {more {}}} {
+    place sky130_fd_pr__cap_mim_m3_1 $name [concat [list w $side l $side ny $ny] $more] $x $y 0 0 centre
+    identity
+}
+
+# ------------------------------------------------------------------------------
+# Port labels
+# ------------------------------------------------------------------------------
+# A port is a small square of metal with its label, numbered in the order of
+# the subcircuit's pins.
+
+proc pinlabel {net index x y layer} {
+    square $layer $x $y 0.25
+    box values [grid $x] [grid $y] [grid $x] [grid $y]
+    label $net c $layer
+    port make $index
+}
