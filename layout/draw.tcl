@@ -141,3 +141,50 @@ proc pinlabel {net index x y layer} {
     label $net c $layer
     port make $index
 }
+
+# ------------------------------------------------------------------------------
+# MIM unit with one contact pad
+# ------------------------------------------------------------------------------
+# Magic's technology file keeps capm off the metal stack, so it extracts metal 4
+# over the plate as coupling from the top plate's net to the bottom plate's,
+# which silicon does not have. The generator's top contact runs the whole
+# length of the plate (0.8 fF of such coupling a 5 um unit), so it is drawn
+# at the plate's west edge and cut back to its southern via3, a 0.33 x 0.4 um
+# pad (0.08 fF). Every unit is an instance of that one trimmed cell, whose
+# origin is the centre of the generator's cell: capm spans -3.23 to 1.77 um in
+# x and -2.5 to 2.5 um in y, the pad is centred at (-2.87, -2.105), and the
+# bottom plate's metal 4 contact strip at x = 3.17.
+
+set unitdef ""
+
+proc unitcell {} {
+    if {$::unitdef ne ""} { return $::unitdef }
+    set top [cellname list self]
+    set before [cellname list children $top]
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 unit_template w 5 l 5 ccov +7
+    foreach child [cellname list children $top] {
+        if {[lsearch $before $child] < 0} { set ::unitdef $child }
+    }
+    select cell unit_template
+    delete
+    load $::unitdef
+    box values [grid -3.2] [grid -1.905] [grid -2.5] [grid 2.5]
+    erase m4
+    erase mimcc
+    load $top
+    return $::unitdef
+}
+
+proc mimunit {name x y {flip 0} {turn 0}} {
+    set def [unitcell]
+    box values 0 0 0 0
+    getcell $def
+    identify $name
+    select cell $name
+    if {$turn} { rotate 90 }
+    if {$flip} { sideways }
+    lassign [box values] x1 y1 x2 y2
+    move to [expr {[grid $x] - ($x2 - $x1) / 2}] [expr {[grid $y] - ($y2 - $y1) / 2}]
+    select clear
+}
