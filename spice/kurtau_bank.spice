@@ -158,8 +158,12 @@ xu6_63   p6 bot sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * Width 2^k/64 of the replica's 40 um switch, so every bit has the replica's
 * on-state time constant and bit 6 is the replica exactly. The n-well is on
 * top, as in the replica, so an off bit's plate hangs from top only through
-* its drain junction. Bits 4 to 6 keep the replica's 10 um fingers; the lower
-* bits are one finger each. Drain on the plate, xschem shared-diffusion areas.
+* its switch. Scaled drains keep each off bit's junction near its share of the
+* bank, and the off bits then add offset and gain rather than DNL. Bits 4 to 6
+* keep the replica's 10 um fingers and the lower bits are one finger each.
+* Bits 5 and 6 share their drains between fingers, with half the drain area
+* per um of the others, which lifts the steps into codes 32, 64 and 96 by
+* about 0.08 LSB. Drain on the plate, xschem shared-diffusion areas.
 xs0  p0 g0 top top sky130_fd_pr__pfet_01v8_lvt w=0.625 l=0.35 nf=1 ad=0.18125 as=0.18125 pd=1.83 ps=1.83
 xs1  p1 g1 top top sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.35 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 xs2  p2 g2 top top sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
@@ -172,7 +176,7 @@ xs6  p6 g6 top top sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=5.8 as=8.7 pd
 * Gate drivers
 * ------------------------------------------------------------------------------
 * One inverter a bit, so a high code line pulls the switch gate to vss. The
-* gates are static while the front end runs, so minimum devices serve; the
+* gates are static while the front end runs, so minimum devices serve, and the
 * pfet is twice the nfet for a mid-supply threshold.
 xn0  g0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xp0  g0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18

@@ -1,0 +1,124 @@
+kurtau bank testbench: ac capacitance of the MIM bank at every code
+* ==============================================================================
+* bank.sp : bank capacitance at codes 0 to 127, figures from kurtau.bank
+* ==============================================================================
+.include ../spice/kurtau_cmim.spice
+
+* ------------------------------------------------------------------------------
+* Supply and bias
+* ------------------------------------------------------------------------------
+* top and bot sit at the ring's common mode, as in the core. The 1 V ac drive
+* on bot and the current into the source that holds top give the capacitance.
+.csparam vlogic = {vdd}
+vsup  vdd  0 {vdd}
+vtop  top  0 dc {0.556*vdd}
+vbot  bot  0 dc {0.556*vdd} ac 1
+
+* ------------------------------------------------------------------------------
+* Code lines
+* ------------------------------------------------------------------------------
+* Kit buffers as in the module netlist, each fed from a 50 Ohm source that the
+* control loop sets to the code's bit.
+vc0   c0   0 0
+rc0   c0   a0 50
+xb0   a0   0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
+vc1   c1   0 0
+rc1   c1   a1 50
+xb1   a1   0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
+vc2   c2   0 0
+rc2   c2   a2 50
+xb2   a2   0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
+vc3   c3   0 0
+rc3   c3   a3 50
+xb3   a3   0 0 vdd vdd b3 sky130_fd_sc_hd__buf_2
+vc4   c4   0 0
+rc4   c4   a4 50
+xb4   a4   0 0 vdd vdd b4 sky130_fd_sc_hd__buf_2
+vc5   c5   0 0
+rc5   c5   a5 50
+xb5   a5   0 0 vdd vdd b5 sky130_fd_sc_hd__buf_2
+vc6   c6   0 0
+rc6   c6   a6 50
+xb6   a6   0 0 vdd vdd b6 sky130_fd_sc_hd__buf_2
+
+* ------------------------------------------------------------------------------
+* Bank and replica
+* ------------------------------------------------------------------------------
+* The replica shares the bank's bot drive and has its own top source, so the
+* two currents are read apart in the same analysis.
+xdut  top  bot b0 b1 b2 b3 b4 b5 b6 vdd 0 kurtau_bank
+vrep  rtop 0 dc {0.556*vdd}
+xrep  rtop bot 0 kurtau_cmim
+
+* ------------------------------------------------------------------------------
+* Every code
+* ------------------------------------------------------------------------------
+* An off bit's plate is held only by leakage of femtoamperes, so the operating
+* point can leave it anywhere within ngspice's tolerances (a third of top with
+* reltol=1e-6), and its drain junction capacitance with it. gmin is raised to
+* 1 nS, which holds the plates at top as leakage does on the chip, and moves
+* the bank by less than 0.01 fF at 500 kHz.
+* Each code gets an operating point, to record the code lines as buffered, and
+* one ac point. The tables start at -1, an impossible value, and each entry is
+* assigned straight from its analysis, so a failed analysis leaves -1 behind
+* and the post refuses the file.
+.control
+option gmin=1e-9
+let codes = vector(128)
+let c_bank = vector(128) * 0 - 1
+let c_rep = vector(128) * 0 - 1
+let l0 = vector(128) * 0 - 1
+let l1 = vector(128) * 0 - 1
+let l2 = vector(128) * 0 - 1
+let l3 = vector(128) * 0 - 1
+let l4 = vector(128) * 0 - 1
+let l5 = vector(128) * 0 - 1
+let l6 = vector(128) * 0 - 1
+
+let code = 0
+while code < 128
+  alter vc0 dc = vlogic * (floor(code / 1) - 2 * floor(code / 2))
+  alter vc1 dc = vlogic * (floor(code / 2) - 2 * floor(code / 4))
+  alter vc2 dc = vlogic * (floor(code / 4) - 2 * floor(code / 8))
+  alter vc3 dc = vlogic * (floor(code / 8) - 2 * floor(code / 16))
+  alter vc4 dc = vlogic * (floor(code / 16) - 2 * floor(code / 32))
+  alter vc5 dc = vlogic * (floor(code / 32) - 2 * floor(code / 64))
+  alter vc6 dc = vlogic * (floor(code / 64) - 2 * floor(code / 128))
+
+  op
+  let l0[code] = v(b0)
+  let l1[code] = v(b1)
+  let l2[code] = v(b2)
+  let l3[code] = v(b3)
+  let l4[code] = v(b4)
+  let l5[code] = v(b5)
+  let l6[code] = v(b6)
+  destroy
+
+  ac lin 1 500k 500k
+  let c_bank[code] = 1e15 * im(i(vtop)) / (2 * pi * 500e3)
+  let c_rep[code] = 1e15 * im(i(vrep)) / (2 * pi * 500e3)
+  destroy
+
+  let code = code + 1
+end
+
+* Table in a plot of its own, with the code as its scale
+setplot new
+let code = codes
+let c_ff = c_bank
+let c_rep_ff = c_rep
+let b0 = l0
+let b1 = l1
+let b2 = l2
+let b3 = l3
+let b4 = l4
+let b5 = l5
+let b6 = l6
+setscale code
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata bank.dat c_ff c_rep_ff b0 b1 b2 b3 b4 b5 b6
+.endc
+.end

@@ -1,0 +1,72 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# plot_bank.py : bank capacitance error over the codes, every corner
+# ==============================================================================
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from kurtau import bank, measure
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+def supply(folder):
+    match = re.search(r"(?m)^\.param vdd=([0-9.]+)", (folder / "run.sp").read_text())
+    if not match:
+        raise measure.MeasureError(f"{folder / 'run.sp'} sets no vdd")
+    return float(match[1])
+
+
+def netlist(folder):
+    """'extracted' or 'schematic', as signoff wrote the bank into the run's cells."""
+    match = re.search(r"(?m)^\* kurtau_bank(, extracted.*)?$", (folder / "cells.spice").read_text())
+    if not match:
+        raise measure.MeasureError(f"{folder / 'cells.spice'} does not hold kurtau_bank")
+    return "extracted" if match[1] else "schematic"
+
+
+def revision(root):
+    done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=root, capture_output=True, text=True)
+    return done.stdout.strip() or "no commit"
+
+
+def main(run="build/signoff/kurtau_bank", target="doc/bank_codes.png"):
+    run = Path(run)
+    folders = {corner: run / "spec" / "bank" / corner for corner in CORNERS}
+    missing = [corner for corner, folder in folders.items() if not (folder / "bank.dat").is_file()]
+    if missing:
+        print(f"plot_bank: {run} has no bench table for {', '.join(missing)}", file=sys.stderr)
+        return 1
+    kinds = {netlist(folder) for folder in folders.values()}
+    if len(kinds) != 1:
+        print(f"plot_bank: {run} mixes the schematic and the extracted bank", file=sys.stderr)
+        return 1
+
+    figure, axes = plt.subplots(figsize=(6.67, 4.44))
+    codes = np.arange(bank.CODES)
+    for corner, folder in folders.items():
+        capacitance = bank.read(folder / "bank.dat", supply(folder))["c_ff"]
+        axes.plot(codes, bank.inl(capacitance), linewidth=0.9, label=f"{corner}, LSB {bank.lsb(capacitance):.2f} fF")
+    axes.axhline(0, color="0.6", linewidth=0.5)
+    axes.set_xlim(0, bank.CODES - 1)
+    axes.set_xticks(range(0, bank.CODES, 16))
+    axes.set_xlabel("code M")
+    axes.set_ylabel("C(M) - C(0) - M LSB, LSB")
+    axes.legend(loc="lower right", fontsize=8)
+    axes.grid(linewidth=0.3)
+    axes.set_title(f"kurtau_bank on the {kinds.pop()}, run {run.name} at {revision(Path.cwd())}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(*sys.argv[1:3]))
