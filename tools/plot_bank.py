@@ -2,6 +2,8 @@
 # ==============================================================================
 # plot_bank.py : bank capacitance error over the codes, every corner
 # ==============================================================================
+import hashlib
+import json
 import re
 import subprocess
 import sys
@@ -33,6 +35,16 @@ def netlist(folder):
     return "extracted" if match[1] else "schematic"
 
 
+def changed_inputs(run, root):
+    """Inputs that differ from those of a signoff run, so that the title's commit is the run's own."""
+    report = run / "report.json"
+    if not report.is_file():
+        return []
+    inputs = json.loads(report.read_text()).get("inputs", {})
+    return [name for name, digest in inputs.items()
+            if not (root / name).is_file() or hashlib.sha256((root / name).read_bytes()).hexdigest() != digest]
+
+
 def revision(root):
     done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=root, capture_output=True, text=True)
     return done.stdout.strip() or "no commit"
@@ -45,12 +57,16 @@ def main(run="build/signoff/kurtau_bank", target="doc/bank_codes.png"):
     if missing:
         print(f"plot_bank: {run} has no bench table for {', '.join(missing)}", file=sys.stderr)
         return 1
+    changed = changed_inputs(run, Path.cwd())
+    if changed:
+        print(f"plot_bank: {', '.join(changed)} changed since the run in {run}", file=sys.stderr)
+        return 1
     kinds = {netlist(folder) for folder in folders.values()}
     if len(kinds) != 1:
         print(f"plot_bank: {run} mixes the schematic and the extracted bank", file=sys.stderr)
         return 1
 
-    figure, axes = plt.subplots(figsize=(6.67, 4.44))
+    figure, axes = plt.subplots(figsize=(600 / 90, 400 / 90))
     codes = np.arange(bank.CODES)
     for corner, folder in folders.items():
         capacitance = bank.read(folder / "bank.dat", supply(folder))["c_ff"]
@@ -62,7 +78,8 @@ def main(run="build/signoff/kurtau_bank", target="doc/bank_codes.png"):
     axes.set_ylabel("C(M) - C(0) - M LSB, LSB")
     axes.legend(loc="lower right", fontsize=8)
     axes.grid(linewidth=0.3)
-    axes.set_title(f"kurtau_bank on the {kinds.pop()}, run {run.name} at {revision(Path.cwd())}", fontsize=9)
+    command = "signoff sim" if ".sim." in run.name else "signoff run"
+    axes.set_title(f"kurtau_bank on the {kinds.pop()}, {command} in {run} at {revision(Path.cwd())}", fontsize=9)
     figure.tight_layout()
     figure.savefig(target, dpi=90)
     return 0
