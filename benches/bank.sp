@@ -58,6 +58,7 @@ xrep  rtop bot 0 kurtau_cmim
 * reltol=1e-6), and its drain junction capacitance with it. gmin is raised to
 * 1 nS, which holds the plates at top as leakage does on the chip, and moves
 * the bank by less than 0.01 fF at 500 kHz.
+*
 * Each code gets an operating point, to record the code lines as buffered, and
 * one ac point. The tables start at -1, an impossible value, and each entry is
 * assigned straight from its analysis, so a failed analysis leaves -1 behind
@@ -67,13 +68,13 @@ option gmin=1e-9
 let codes = vector(128)
 let c_bank = vector(128) * 0 - 1
 let c_rep = vector(128) * 0 - 1
-let l0 = vector(128) * 0 - 1
-let l1 = vector(128) * 0 - 1
-let l2 = vector(128) * 0 - 1
-let l3 = vector(128) * 0 - 1
-let l4 = vector(128) * 0 - 1
-let l5 = vector(128) * 0 - 1
-let l6 = vector(128) * 0 - 1
+let level0 = vector(128) * 0 - 1
+let level1 = vector(128) * 0 - 1
+let level2 = vector(128) * 0 - 1
+let level3 = vector(128) * 0 - 1
+let level4 = vector(128) * 0 - 1
+let level5 = vector(128) * 0 - 1
+let level6 = vector(128) * 0 - 1
 
 let code = 0
 while code < 128
@@ -86,13 +87,13 @@ while code < 128
   alter vc6 dc = vlogic * (floor(code / 64) - 2 * floor(code / 128))
 
   op
-  let l0[code] = v(b0)
-  let l1[code] = v(b1)
-  let l2[code] = v(b2)
-  let l3[code] = v(b3)
-  let l4[code] = v(b4)
-  let l5[code] = v(b5)
-  let l6[code] = v(b6)
+  let level0[code] = v(b0)
+  let level1[code] = v(b1)
+  let level2[code] = v(b2)
+  let level3[code] = v(b3)
+  let level4[code] = v(b4)
+  let level5[code] = v(b5)
+  let level6[code] = v(b6)
   destroy
 
   ac lin 1 500k 500k
@@ -108,13 +109,13 @@ setplot new
 let code = codes
 let c_ff = c_bank
 let c_rep_ff = c_rep
-let b0 = l0
-let b1 = l1
-let b2 = l2
-let b3 = l3
-let b4 = l4
-let b5 = l5
-let b6 = l6
+let b0 = level0
+let b1 = level1
+let b2 = level2
+let b3 = level3
+let b4 = level4
+let b5 = level5
+let b6 = level6
 setscale code
 set wr_singlescale
 set wr_vecnames

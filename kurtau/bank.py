@@ -30,7 +30,7 @@ LEVEL_MARGIN = 0.1
 
 
 # ------------------------------------------------------------------------------
-# Transfer of an ideal or superposed bank
+# Superposition over the bits
 # ------------------------------------------------------------------------------
 
 def superposed(c0, bits):
