@@ -426,84 +426,122 @@ hold xhold2 mid2 [expr {$axis + $shift + $hold_x}]
 # Replica array
 # ------------------------------------------------------------------------------
 # 128 units of 5 x 5 um in columns ABBA (A the first replica), eight rows,
-# inside a ring of dummy units. Top plates leave through the bottom row of
-# dummies and bottom plates through the top row, each on a metal 5 bridge, to
-# metal 4 buses outside the ring. The columns stand 10 um apart to make room
-# for the bridges' vias.
-#
-# Magic extracts metal 4 over the capm plate as coupling between the plates,
-# 2.6 fF for a unit with the generator's full contact, 185 fF on each replica.
-# The top plate contact is therefore drawn at its minimum width (ccov 7, a
-# 0.33 um strip), and each column's top plates are joined by a strip of that
-# width instead of the generator's wider one, which leaves 0.8 fF a unit.
+# inside a ring of dummy units, each unit one mimunit. Odd columns are
+# mirrored, so the contact pads of a pair of like columns face one plate line
+# in the gap between them, and the bottom-plate strips face the next pair.
+# Plate lines run down to metal 3 buses below the array and bottom lines up to
+# metal 3 buses above it, all on metal 4 clear of capm, because Magic extracts
+# metal 4 over capm as coupling that silicon does not have. The columns stand
+# 12 um apart, because at 10 um the plate lines' fringe onto the neighbouring
+# bottom plates added 6 fF between each replica's plate and its output.
 
 set unit 5.0
 set half [mimhalf $unit]
-set col 10.0
+set col 12.0
 set row 6.6
 set plate_bus(1) [expr {$mos_top + 5.5}]
 set plate_bus(2) [expr {$mos_top + 2.5}]
 set base [expr {$plate_bus(1) + 5.0}]
+set bot_bus(1) [expr {$base + 9 * $row + 4.7}]
+set bot_bus(2) [expr {$bot_bus(1) + 3.0}]
 proc colx {c} { expr {$::axis + ($c - 7.5) * $::col} }
 proc rowy {r} { expr {$::base + ($r + 1) * $::row} }
 
-for {set c -1} {$c <= 16} {incr c} {
+# the dummy columns turn their pads outwards
+proc mirrored {c} { expr {$c < 0 ? 0 : ($c > 15 ? 1 : $c % 2)} }
+proc replica {c} { expr {($c % 4 == 0 || $c % 4 == 3) ? 1 : 2} }
+
+# unit offsets, x towards the pad's side: pad, capm edge, bottom strip
+set pad_dx   2.87
+set pad_dy   -2.105
+set edge_dx  3.23
+set strip_dx -3.17
+
+# A dummy's pad is tied to its own bottom plate through a via3 just outside
+# the capm edge.
+proc dummy {name c r} {
     set x [colx $c]
-    if {$c == -1 || $c == 16} {
-        mim xdummy_col$c $unit 10 $x [rowy 3.5] {ccov 7}
-        continue
-    }
-    mim xdummy_bot$c $unit 1 $x [rowy -1] {ccov 7}
-    mim xdummy_top$c $unit 1 $x [rowy 8] {ccov 7}
-    set side [expr {($c % 4 == 0 || $c % 4 == 3) ? 1 : 2}]
-    mim xmim${side}_xunit$c $unit 8 $x [rowy 3.5] {ccov 7 tconnect 0}
-    vwire m4 [expr {$x - 0.73}] [expr {[rowy 0] - 3.3}] [expr {[rowy 7] + 2.3}] 0.34
-    lappend columns($side) $x
+    set y [rowy $r]
+    set s [expr {[mirrored $c] ? 1 : -1}]
+    mimunit $name $x $y [mirrored $c]
+    set tie [expr {$x + $s * ($::edge_dx + 0.26)}]
+    set yp [expr {$y + $::pad_dy}]
+    hwire m4 $yp [expr {$x + $s * $::pad_dx}] $tie 0.4
+    stack $tie $yp m3 m4
 }
 
-# dummy ring ties
+# dummy ring
+for {set r -1} {$r <= 8} {incr r} {
+    dummy xdummy_west$r -1 $r
+    dummy xdummy_east$r 16 $r
+}
+for {set c 0} {$c <= 15} {incr c} {
+    dummy xdummy_bottom$c $c -1
+    dummy xdummy_top$c $c 8
+}
 set ring_left  [expr {[colx -1] - $half}]
 set ring_right [expr {[colx 16] + $half}]
-foreach r {-1 8} {
-    hwire m4 [rowy $r] [expr {$ring_left + 0.4}] [expr {$ring_right - 0.1}] 0.5
+foreach c {-1 16} {
+    set s [expr {[mirrored $c] ? 1 : -1}]
+    vwire m4 [expr {[colx $c] + $s * $strip_dx}] [expr {[rowy -1] - 2.64}] [expr {[rowy 8] + 2.64}] 0.48
 }
 set tie_x [freex vss [expr {$ring_left - 2.0}] [rowy -1] -1]
-hwire m4 [rowy -1] $tie_x [expr {$ring_left + 0.5}] 0.5
+hwire m3 [rowy -1] [expr {$tie_x - 0.25}] $ring_right 1.0
+hwire m3 [rowy 8] $ring_left $ring_right 1.0
+stack $tie_x [rowy -1] m3 m4
 link vss $tie_x [rowy -1]
 
-# bridges and buses
-set bot_bus(1) [expr {[rowy 8] + 4.7}]
-set bot_bus(2) [expr {[rowy 8] + 7.7}]
+# units, pad stubs and column bottom lines
+set plate_top [expr {[rowy 7] + $pad_dy + 0.2}]
+set jog [expr {[rowy 7] + $row / 2.0}]
+for {set c 0} {$c <= 15} {incr c} {
+    set x [colx $c]
+    set side [replica $c]
+    set s [expr {[mirrored $c] ? 1 : -1}]
+    set plate_x [expr {$x + $s * $col / 2.0}]
+    for {set r 0} {$r < 8} {incr r} {
+        set y [rowy $r]
+        mimunit xmim${side}_xunit[expr {8 * $c + $r}] $x $y [mirrored $c]
+        hwire m4 [expr {$y + $pad_dy}] [expr {$x + $s * $pad_dx}] $plate_x 0.4
+    }
+    lappend plates($side) [expr {round($plate_x * 100.0) / 100.0}]
+
+    set strip [expr {$x + $s * $strip_dx}]
+    set bottom_x [expr {$x - $s * ($half + 0.97)}]
+    vwire m4 $strip [expr {[rowy 0] - 2.64}] [expr {$jog + 0.2}] 0.48
+    hwire m4 $jog $strip $bottom_x 0.4
+    vwire m4 $bottom_x [expr {$jog - 0.2}] $bot_bus($side) 0.5
+    stack $bottom_x $bot_bus($side) m3 m4
+    lappend bottoms($side) $bottom_x
+}
+
+# plate lines down to their buses
 foreach side {1 2} {
-    foreach x $columns($side) {
-        set xp [expr {$x - 0.73}]
-        stack $xp [expr {[rowy 0] - 3.3}] m4 m5
-        vwire m5 $xp [expr {$plate_bus($side) - 0.8}] [expr {[rowy 0] - 3.3}] 1.6
-        stack $xp $plate_bus($side) m4 m5
-        set xb [expr {$x + $half + 0.65}]
-        rect m4 [expr {$x + $half - 0.52}] [expr {[rowy 7] - 0.65}] [expr {$xb + 0.65}] [expr {[rowy 7] + 0.65}]
-        stack $xb [rowy 7] m4 m5
-        vwire m5 $xb [rowy 7] [expr {$bot_bus($side) + 0.8}] 1.6
-        stack $xb $bot_bus($side) m4 m5
+    set plates($side) [lsort -real -unique $plates($side)]
+    set bottoms($side) [lsort -real $bottoms($side)]
+    foreach x $plates($side) {
+        vwire m4 $x $plate_bus($side) $plate_top 0.5
+        stack $x $plate_bus($side) m3 m4
     }
 }
-set first1 [expr {[lindex $columns(1) 0] - 0.73}]
-set last1  [expr {[lindex $columns(1) end] - 0.73}]
-set first2 [expr {[lindex $columns(2) 0] - 0.73}]
-set last2  [expr {[lindex $columns(2) end] - 0.73}]
-set plate_link(1) [freex plate1 [expr {$first1 - 3.0}] $plate_bus(1) -1]
-link plate1 $plate_link(1) $plate_bus(1)
-set plate_link(2) [freex plate2 [expr {$last2 + 3.0}] $plate_bus(2) 1]
-link plate2 $plate_link(2) $plate_bus(2)
-hwire m4 $plate_bus(1) [expr {$plate_link(1) - 0.25}] [expr {$last1 + 0.8}] 1.4
-hwire m4 $plate_bus(2) [expr {$first2 - 0.8}] [expr {$plate_link(2) + 0.25}] 1.4
+set plate_link(1) [freex plate1 [expr {[lindex $plates(1) 0] - 3.0}] $plate_bus(1) -1]
+set plate_link(2) [freex plate2 [expr {[lindex $plates(2) end] + 3.0}] $plate_bus(2) 1]
+hwire m3 $plate_bus(1) [expr {$plate_link(1) - 0.25}] [expr {[lindex $plates(1) end] + 0.25}] 1.0
+hwire m3 $plate_bus(2) [expr {[lindex $plates(2) 0] - 0.25}] [expr {$plate_link(2) + 0.25}] 1.0
+foreach side {1 2} {
+    stack $plate_link($side) $plate_bus($side) m3 m4
+    link plate$side $plate_link($side) $plate_bus($side)
+}
 
+# bottom buses out to the channel
 set out_link(1) [freex o1 [expr {$ring_left - 5.0}] $bot_bus(1) -1]
-link o1 $out_link(1) $bot_bus(1)
 set out_link(2) [freex o2 [expr {$ring_right + 5.0}] $bot_bus(2) 1]
-link o2 $out_link(2) $bot_bus(2)
-hwire m4 $bot_bus(1) [expr {$out_link(1) - 0.25}] [expr {$last1 + $half + 0.73 + 0.65 + 0.8}] 1.4
-hwire m4 $bot_bus(2) [expr {$first2 + $half + 0.73 + 0.65 - 0.8}] [expr {$out_link(2) + 0.25}] 1.4
+hwire m3 $bot_bus(1) [expr {$out_link(1) - 0.25}] [expr {[lindex $bottoms(1) end] + 0.25}] 1.0
+hwire m3 $bot_bus(2) [expr {[lindex $bottoms(2) 0] - 0.25}] [expr {$out_link(2) + 0.25}] 1.0
+foreach side {1 2} {
+    stack $out_link($side) $bot_bus($side) m3 m4
+    link o$side $out_link($side) $bot_bus($side)
+}
 
 # ------------------------------------------------------------------------------
 # Ring resistors
