@@ -2,14 +2,6 @@
 # ==============================================================================
 # couplings.py : coupling capacitance between nets of an extracted netlist
 # ==============================================================================
-"""Sum of every capacitor between each given pair of nets, in fF.
-
-    tools/couplings.py NETLIST NET:NET ...
-
-Net names are compared without regard to case, as SPICE does. A net that
-appears nowhere in the netlist fails, so that a misspelt name cannot read as
-no coupling.
-"""
 import re
 import sys
 from pathlib import Path
@@ -82,7 +74,9 @@ def read(path):
 
 
 def coupling(capacitors, nets, a, b):
-    """Capacitance in fF between nets a and b, in either order."""
+    """Capacitance in fF between nets a and b, in either order. A net that is
+    nowhere in the netlist fails, so that a misspelt name cannot read as no
+    coupling."""
     a, b = a.lower(), b.lower()
     for net in (a, b):
         if net not in nets:

@@ -1,18 +1,10 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# mim_excess.py : metal 4 over capm that extraction counts twice
+# mim_excess.py : excess coupling of metal 4 over MIM units
 # ==============================================================================
-"""Excess coupling under metal 4 for every MIM unit of a drawn cell.
-
-    tools/mim_excess.py GDS CELL --array LABEL PREFIX [PATH_PF] ...
-
-Magic's sky130 technology file keeps capm out of its plane order, so metal 4
-over a MIM unit is extracted as metal 4 to metal 3 coupling, which silicon does
-not have. Each capm polygon is one unit, named by the path of instance names
-that leads to it. A unit belongs to the first array whose prefix starts its
-name. A third value after the prefix is the path capacitance in pF that the
-array's share is taken of.
-"""
+# Magic's sky130 technology file keeps capm out of its plane order, so metal 4
+# over a MIM unit is extracted as metal 4 to metal 3 coupling, which silicon
+# does not have because capm lies between the two.
 import argparse
 import math
 import os
@@ -108,7 +100,8 @@ def instance_name(layout, element):
 
 
 def units(layout, cell):
-    """Each capm polygon of the cell as (name, polygon), in database units."""
+    """Each capm polygon of the cell as (name, polygon), in database units,
+    named by the path of instance names that leads to it."""
     layer = layout.find_layer(*CAPM)
     if layer is None:
         return []
@@ -199,7 +192,9 @@ def arguments(argv):
     parser.add_argument("gds")
     parser.add_argument("cell")
     parser.add_argument("--array", nargs="+", action="append", default=[],
-                        metavar="LABEL PREFIX [PATH_PF]")
+                        metavar="LABEL PREFIX [PATH_PF]",
+                        help="units whose name starts with PREFIX, and the path capacitance"
+                             " in pF that their share is taken of")
     parser.add_argument("--tech", help="Magic technology file (default: the kit's under $PDK_ROOT)")
     options = parser.parse_args(argv)
 
