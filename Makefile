@@ -79,7 +79,7 @@ datasheet: rtl gds $(MODULE_TABLE) $(CORE_TABLE)
 MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE    := build/layout/kurtau_core.gds
-DRAWN   := $(CORE)
+DRAWN   := $(CORE) build/layout/kurtau_bank.gds
 
 # Magic goes on after an error in a batch script, so the old GDS is removed
 # first and a missing one stops the build.
