@@ -92,12 +92,14 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 
 gds: $(DRAWN)
 
-layout: rtl $(CORE)
+layout: rtl $(DRAWN)
 	$(SIGNOFF) run signoff/kurtau_core.toml
+	$(SIGNOFF) run signoff/kurtau_bank.toml
 	$(SIGNOFF) sim $(CONFIG) extracted --corner tt --samples 0
 
-layout-plot: $(CORE)
+layout-plot: $(DRAWN)
 	$(PYTHON) tools/plot_layout.py $(CORE) doc/layout.png
+	$(PYTHON) tools/plot_layout.py build/layout/kurtau_bank.gds doc/bank_layout.png
 
 # ------------------------------------------------------------------------------
 # Sequencer flow

@@ -52,9 +52,40 @@ var  ar 0 dc 0 sin({0.556*vdd} 10m 500k)
 vbr  br 0 dc {0.556*vdd}
 xrefr br ar 0 kurtau_cmim
 
+* ------------------------------------------------------------------------------
+* Front-end bank for C_bank(M)
+* ------------------------------------------------------------------------------
+* A separate kurtau_bank on its own supply, with the same 10 mV sine on bot
+* and top held at the common mode. It holds code 0 for the first 9 us and then
+* each bit alone for 9 us, and kurtau.post superposes the eight capacitances
+* at the run's own code. An ac analysis after the transient would restart the
+* co-simulated sequencer, which cannot run twice.
+* Every bit is on at the operating point and turns off at 20 ns. An off
+* bit's plate then keeps the common mode, where leakage through its switch
+* holds it on the chip; solved as a floating node it could settle anywhere
+* within the solver's current tolerance.
+vkt  kt  0 dc {0.556*vdd}
+vkb  kb  0 dc 0 sin({0.556*vdd} 10m 500k)
+vkd  kd  0 {vdd}
+vk0  k0s 0 pwl(0 {vdd} 10n {vdd} 20n 0 9u 0 9.01u {vdd} 18u {vdd} 18.01u 0)
+vk1  k1s 0 pwl(0 {vdd} 10n {vdd} 20n 0 18u 0 18.01u {vdd} 27u {vdd} 27.01u 0)
+vk2  k2s 0 pwl(0 {vdd} 10n {vdd} 20n 0 27u 0 27.01u {vdd} 36u {vdd} 36.01u 0)
+vk3  k3s 0 pwl(0 {vdd} 10n {vdd} 20n 0 36u 0 36.01u {vdd} 45u {vdd} 45.01u 0)
+vk4  k4s 0 pwl(0 {vdd} 10n {vdd} 20n 0 45u 0 45.01u {vdd} 54u {vdd} 54.01u 0)
+vk5  k5s 0 pwl(0 {vdd} 10n {vdd} 20n 0 54u 0 54.01u {vdd} 63u {vdd} 63.01u 0)
+vk6  k6s 0 pwl(0 {vdd} 10n {vdd} 20n 0 63u 0 63.01u {vdd} 72u {vdd} 72.01u 0)
+rk0  k0s k0 50
+rk1  k1s k1 50
+rk2  k2s k2 50
+rk3  k3s k3 50
+rk4  k4s k4 50
+rk5  k5s k5 50
+rk6  k6s k6 50
+xbank kt kb k0 k1 k2 k3 k4 k5 k6 kd 0 kurtau_bank
+
 .control
 save v(start) v(valid) v(cmp) v(sel_mim) v(xdut.o1) v(xdut.o2) v(xdut.vcm)
-+ v(xdut.mid1) i(vsup) i(vbm) i(vbr)
++ v(xdut.mid1) i(vsup) i(vbm) i(vbr) i(vkt)
 + v(cm0) v(cm1) v(cm2) v(cm3) v(cm4) v(cm5) v(cm6) v(cm7) v(cm8) v(cm9)
 + v(cn0) v(cn1) v(cn2) v(cn3) v(cn4) v(cn5) v(cn6) v(cn7) v(cn8) v(cn9)
 tran 2n 72u 0 5n
@@ -62,7 +93,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 wrdata module.dat v(start) v(valid) v(cmp) v(sel_mim) v(xdut.o1) v(xdut.o2)
-+ v(xdut.vcm) v(xdut.mid1) i(vsup) i(vbm) i(vbr)
++ v(xdut.vcm) v(xdut.mid1) i(vsup) i(vbm) i(vbr) i(vkt)
 + v(cm0) v(cm1) v(cm2) v(cm3) v(cm4) v(cm5) v(cm6) v(cm7) v(cm8) v(cm9)
 + v(cn0) v(cn1) v(cn2) v(cn3) v(cn4) v(cn5) v(cn6) v(cn7) v(cn8) v(cn9)
 .endc

@@ -229,3 +229,18 @@ inverter). The ring's frequency moves by about 1/A times Yt/Yf (1.3%), so
 that costs some 0.04%, and the model testbench fails if any fit misses by more
 than 15%.
 
+
+18. Bank measured by ac runs after the transient
+------------------------------------------------
+
+The separate bank of the module testbench was first measured by eight ac
+analyses after the transient, with its code sources altered between them.
+Each ac analysis starts the d_cosim instance again, which cannot run twice
+(note 1), and ngspice then reports mismatched co-simulator input and output
+counts on every run. signoff voids a run with such messages, so no module
+figure came out. The bank now holds code 0 for the first 9 us of the
+transient and then each bit alone for 9 us, and each capacitance comes from
+the quadrature part of the current of the last 8 us of its state, as for the
+reference and the replica. At tt on the schematic the bank at code 64 read
+3.4129 pF this way and 3.4128 pF by ac analysis. Every plate sits at the
+common mode whether its bit is on or off, so switching a bit disturbs little.

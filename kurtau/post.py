@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 import kurtau
-from kurtau import measure, nominal
+from kurtau import bank, measure, nominal
 
 CLOCK_HZ = 32e6
 OSCILLATION_HZ = 500e3
@@ -34,10 +34,17 @@ def _supply():
 
 PROBE_VOLTS = 10e-3
 PROBE_WINDOW = (2e-6, 42e-6)
+BANK_STATE = 9e-6
+BANK_WINDOW = 8e-6
 
 
-def module_figures(columns, supply, nominals):
-    """Every figure of the module testbench. Missing edges give nan, not an error."""
+def module_figures(columns, supply, nominals, bank_runs=None):
+    """Every figure of the module testbench. Missing edges give nan, not an error.
+
+    bank_runs holds the separate bank's capacitances in pF, code 0 first and
+    then each bit alone. Without it the bank at code M is the replica scaled by
+    M/64, as before the bank was built.
+    """
     time = measure.column(columns, "time")
     half = supply / 2
     figures = {f"c_{name}_pf": 1e12 * measure.capacitance(time, measure.column(columns, f"i(vb{probe})"), PROBE_VOLTS,
@@ -52,8 +59,13 @@ def module_figures(columns, supply, nominals):
     start = float(started[0])
     valid = measure.crossings(time, measure.column(columns, "v(valid)"), half)
     valid = valid[valid > start]
+    if bank_runs is not None:
+        figures["c_bank64_pf"] = bank.at_code(bank_runs[0], bank_runs[1:], TARGET_CODE)
+        offbits = bank.LOWER_DRAIN_SHARE * bank_runs[0]
+        figures["bank64_rep_ratio"] = (figures["c_bank64_pf"] - offbits) / figures["c_rep_pf"]
     names = ("count_mos", "count_mim", "count_ratio", "lambda", "code", "t_valid_us", "idd_meas_ua", "track_err_pct",
-             "abs_err_pct", "lambda_err_pct", "amp_mos_mv", "amp_mim_mv", "mid_mv", "cycles_mos", "cycles_mim")
+             "abs_err_pct", "lambda_err_pct", "amp_mos_mv", "amp_mim_mv", "mid_mv", "cycles_mos", "cycles_mim",
+             "c_bank_pf", "nominal_offset_counts")
     figures |= dict.fromkeys(names, NAN)
     if valid.size == 0:
         return figures
@@ -87,15 +99,39 @@ def module_figures(columns, supply, nominals):
     # Firmware arithmetic against the ac capacitances
     if None in nominals.values() or not count_mos or not count_mim:
         return figures
+    offsets = (figures["cycles_mos"] - nominals["mos"], figures["cycles_mim"] - nominals["mim"])
+    figures["nominal_offset_counts"] = max(offsets, key=abs)
     lam = kurtau.lam(count_mim, nominals["mim"], count_mos, nominals["mos"])
     code = kurtau.code(lam, TARGET_CODE)
     rep = figures["c_rep_pf"] / nominals["c_rep"]
     ref = figures["c_mos_pf"] / nominals["c_mos"]
+    if bank_runs is None:
+        scaled = code / TARGET_CODE * rep
+    else:
+        figures["c_bank_pf"] = bank.at_code(bank_runs[0], bank_runs[1:], code)
+        scaled = figures["c_bank_pf"] / nominals["c_bank"]
     figures |= {"lambda": lam, "code": code,
-                "track_err_pct": 100 * (code / TARGET_CODE * rep / ref - 1),
-                "abs_err_pct": 100 * (code / TARGET_CODE * rep - 1),
+                "track_err_pct": 100 * (scaled / ref - 1),
+                "abs_err_pct": 100 * (scaled - 1),
                 "lambda_err_pct": 100 * (lam / (ref / rep) - 1)}
     return figures
+
+
+def bank_capacitances(columns):
+    """The separate bank's capacitances in pF: code 0, then bits 0 to 6 alone.
+
+    The bank holds each state for BANK_STATE s, and the last BANK_WINDOW s of
+    each, whole periods of the probe sine, give its capacitance.
+    """
+    time = measure.column(columns, "time")
+    current = measure.column(columns, "i(vkt)")
+    values = []
+    for state in range(1 + bank.BITS):
+        stop = (state + 1) * BANK_STATE
+        values.append(1e12 * measure.capacitance(time, current, PROBE_VOLTS, OSCILLATION_HZ, stop - BANK_WINDOW, stop))
+    if not all(value > 0 for value in values):
+        raise measure.MeasureError(f"a bank capacitance is not positive: {values}")
+    return values
 
 
 def counted_windows(columns, supply):
@@ -118,11 +154,13 @@ def counted_windows(columns, supply):
 
 
 def nominals():
-    return {"mos": nominal.MOS_NOM, "mim": nominal.MIM_NOM, "c_mos": nominal.C_MOS_NOM_PF, "c_rep": nominal.C_REP_NOM_PF}
+    return {"mos": nominal.MOS_NOM, "mim": nominal.MIM_NOM, "c_mos": nominal.C_MOS_NOM_PF, "c_rep": nominal.C_REP_NOM_PF,
+            "c_bank": getattr(nominal, "C_BANK_NOM_PF", None)}
 
 
 def module(folder):
-    return module_figures(measure.read_wrdata(folder / "module.dat"), _supply(), nominals())
+    columns = measure.read_wrdata(folder / "module.dat")
+    return module_figures(columns, _supply(), nominals(), bank_capacitances(columns))
 
 
 # ------------------------------------------------------------------------------

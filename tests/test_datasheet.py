@@ -34,8 +34,22 @@ def test_typical_is_the_value_nearest_the_limit_in_either_order():
     assert datasheet.nearest_limit({"min": -2, "max": 2}, [-1.1, 0.4]) == -1.1
 
 
+CORNER_CURRENTS = {"tt": {"idd_meas_ua": 578.0}, "ss_cold": {"idd_meas_ua": 434.0}, "ff_hot": {"idd_meas_ua": 835.0}}
+
+
 def test_logic_current_is_added_to_the_measuring_current():
     values = {"supply_current_measuring": [("tt", 578.0)], "logic_current": [("tt", 130.0)]}
-    assert "708 uA" in datasheet.logic_current(values)
+    assert "708 uA" in datasheet.logic_current(values, CORNER_CURRENTS)
     with pytest.raises(datasheet.DatasheetError):
-        datasheet.logic_current({"supply_current_measuring": [("tt", 578.0)]})
+        datasheet.logic_current({"supply_current_measuring": [("tt", 578.0)]}, CORNER_CURRENTS)
+
+
+def test_current_spread_names_its_corners_in_either_order():
+    values = {"supply_current_measuring": [("tt", 578.0)], "logic_current": [("tt", 130.0)]}
+    text = datasheet.logic_current(values, CORNER_CURRENTS)
+    assert "434 uA (ss_cold)" in text and "835 uA (ff_hot)" in text and "965 uA" in text
+    swapped = {"tt": {"idd_meas_ua": 578.0}, "ss_cold": {"idd_meas_ua": 835.0}, "ff_hot": {"idd_meas_ua": 434.0}}
+    text = datasheet.logic_current(values, swapped)
+    assert "434 uA (ff_hot)" in text and "835 uA (ss_cold)" in text
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.logic_current(values, {"tt": {"idd_meas_ua": 578.0}, "ss_cold": {}})

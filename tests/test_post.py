@@ -14,7 +14,7 @@ NOMINALS = {"mos": 512.0, "mim": 512.0, "c_mos": 3.3, "c_rep": 3.3}
 
 def waveforms(mos_period, mim_period, capacitances=(3.3, 3.3), discarded=2, valid=True, amplitudes=(0.15, 0.16)):
     """A module run as the sequencer and the oscillator would leave it."""
-    time = np.arange(0, 72e-6, 5e-9)
+    time = np.arange(0, 72e-6 + 1e-9, 5e-9)
     first = 16.6e-6
     mos_edges = first + mos_period * np.arange(9)
     mim_edges = mos_edges[-1] + mim_period * np.arange(1, 9 + discarded)
@@ -154,3 +154,93 @@ def test_startup_with_pd_low_counts_from_the_ramp():
     assert figures["bias_settle_us"] == pytest.approx(math.log(20), rel=5e-3)
     with pytest.raises(measure.MeasureError):
         post.startup_figures(startup_waveforms(), VDD, "@m.probe[id]", ramp=1e-6)
+
+
+# Separate bank in the module testbench
+
+UNIT_PF = 0.053
+OFF_PF = 0.0002
+
+
+def bank_states(c0=OFF_PF * 127, units=UNIT_PF, heavy=None):
+    """The bank's states as the testbench holds them: code 0, then each bit alone, in pF."""
+    states = [c0]
+    for bit in range(7):
+        on = units * 2 ** bit * (1.02 if bit == heavy else 1.0)
+        states.append(c0 + on - OFF_PF * 2 ** bit)
+    return states
+
+
+def bank_current(columns, states):
+    time = columns["time"]
+    omega = 2 * np.pi * 500e3
+    index = np.clip(((time - 10e-9) // 9e-6).astype(int), 0, 7)
+    farads = np.array(states)[index] * 1e-12
+    return columns | {"i(vkt)": 10e-3 * omega * farads * np.cos(omega * time)}
+
+
+def test_bank_states_read_back():
+    states = bank_states()
+    columns = bank_current(waveforms(2e-6, 2e-6), states)
+    assert post.bank_capacitances(columns) == pytest.approx(states, rel=1e-4)
+
+
+def test_bank_states_in_their_own_windows():
+    # A bank that held its states in the other order would read them reversed.
+    states = bank_states()
+    columns = bank_current(waveforms(2e-6, 2e-6), states[::-1])
+    assert post.bank_capacitances(columns) == pytest.approx(states[::-1], rel=1e-4)
+
+
+def test_bank_without_its_current_fails():
+    with pytest.raises(measure.MeasureError):
+        post.bank_capacitances(waveforms(2e-6, 2e-6))
+
+
+def test_bank_of_the_wrong_sign_fails():
+    columns = bank_current(waveforms(2e-6, 2e-6), [-value for value in bank_states()])
+    with pytest.raises(measure.MeasureError):
+        post.bank_capacitances(columns)
+
+
+def test_tracking_on_the_bank_at_the_run_code():
+    # The replica runs 10% slow, so the code is 58, and the bank at 58 is set
+    # against the typical bank at 64 with its off bits.
+    states = bank_states(units=UNIT_PF * 1.1)
+    nominal_64 = bank_states()[7]
+    nominals = NOMINALS | {"c_bank": nominal_64}
+    figures = post.module_figures(waveforms(2.0e-6, 2.2e-6, (3.3, 3.63)), VDD, nominals, states)
+    assert figures["code"] == 58
+    expected = states[0] + sum(states[1 + bit] - states[0] for bit in range(7) if 58 >> bit & 1)
+    assert figures["c_bank_pf"] == pytest.approx(expected)
+    assert figures["track_err_pct"] == pytest.approx(100 * (expected / nominal_64 - 1))
+    assert figures["abs_err_pct"] == pytest.approx(100 * (expected / nominal_64 - 1))
+    assert figures["track_err_pct"] == pytest.approx(100 * (58 / 64 * 1.1 - 1), abs=0.05)
+
+
+def test_bank_bit_error_moves_tracking_only_where_the_bit_is_on():
+    # code 58 = 0b0111010 uses bit 3; code 70 = 0b1000110 does not
+    nominals = NOMINALS | {"c_bank": bank_states()[7]}
+    heavy = bank_states(heavy=3)
+    slow = post.module_figures(waveforms(2.0e-6, 2.2e-6, (3.3, 3.63)), VDD, nominals, heavy)
+    fast = post.module_figures(waveforms(2.2e-6, 2.0e-6, (3.63, 3.3)), VDD, nominals, heavy)
+    plain = post.module_figures(waveforms(2.0e-6, 2.2e-6, (3.3, 3.63)), VDD, nominals, bank_states())
+    assert slow["c_bank_pf"] - plain["c_bank_pf"] == pytest.approx(0.02 * 8 * UNIT_PF)
+    assert fast["code"] == 70
+    assert fast["c_bank_pf"] == pytest.approx(post.module_figures(
+        waveforms(2.2e-6, 2.0e-6, (3.63, 3.3)), VDD, nominals, bank_states())["c_bank_pf"])
+
+
+def test_bank_code_64_against_the_replica():
+    states = bank_states(units=3.3 / 64)
+    figures = post.module_figures(waveforms(2e-6, 2e-6), VDD, NOMINALS | {"c_bank": states[7]}, states)
+    assert figures["c_bank64_pf"] == pytest.approx(states[7])
+    off_64 = post.bank.LOWER_DRAIN_SHARE * states[0]
+    assert figures["bank64_rep_ratio"] == pytest.approx((states[7] - off_64) / 3.3, rel=1e-4)
+
+
+def test_nominal_offset_takes_the_larger_count_offset():
+    low = post.module_figures(waveforms(2e-6, 2e-6), VDD, NOMINALS | {"mos": 512.4, "mim": 511.2})
+    high = post.module_figures(waveforms(2e-6, 2e-6), VDD, NOMINALS | {"mos": 510.6, "mim": 512.3})
+    assert low["nominal_offset_counts"] == pytest.approx(0.8, abs=1e-3)
+    assert high["nominal_offset_counts"] == pytest.approx(1.4, abs=1e-3)

@@ -127,16 +127,23 @@ def corner_table(figures):
                       ["Corner", "count_mos", "count_mim", "lambda", "code", "tracking (%)", "t_valid (us)"], lines)
 
 
-def logic_current(values):
-    """The measuring current with the logic's share added, as the project's goal bounds it."""
+def logic_current(values, figures):
+    """The measuring current with the logic's share added, and its spread over the corners."""
     analog = [value for where, value in values.get("supply_current_measuring", []) if where == "tt"]
     logic = [value for where, value in values.get("logic_current", []) if where == "tt"]
     if len(analog) != 1 or len(logic) != 1:
         raise DatasheetError("the run holds no single measuring current and logic current at tt")
+    spread = {corner: f["idd_meas_ua"] for corner, f in figures.items() if "idd_meas_ua" in f}
+    if set(spread) != set(figures) or not spread:
+        raise DatasheetError("a corner of the module run printed no idd_meas_ua")
+    least, most = min(spread, key=spread.get), max(spread, key=spread.get)
     return (f"The module testbench draws {analog[0]:.0f} uA while measuring at tt, and the sequencer's "
             f"flow power report\nadds {logic[0]:.0f} uA at 32 MHz (an estimate at the default switching "
             f"activity), so the\nmeasuring current with the logic is {analog[0] + logic[0]:.0f} uA "
-            f"against the limit of 750 uA.\n")
+            f"against the limit of 750 uA.\nThe limit holds at tt alone. The analog measuring current "
+            f"runs from {spread[least]:.0f} uA ({least})\nto {spread[most]:.0f} uA ({most}) over the "
+            f"corners, because the bias currents go as 1/R^2 of\nres_high_po, so a supply sized with "
+            f"the logic's share needs {spread[most] + logic[0]:.0f} uA.\n")
 
 
 def model_summary():
@@ -208,7 +215,7 @@ def main():
         if "path_capacitance_ratio" not in core_values:
             raise DatasheetError(f"{CORE_RUN_NAME} left no path_capacitance_ratio")
         figures = {corner: corner_figures(corner) for corner in CORNERS}
-        current = logic_current(values)
+        current = logic_current(values, figures)
         model_lines = model_summary()
     except (DatasheetError, measure.MeasureError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
