@@ -62,6 +62,7 @@ model: rtl gds
 # once where there are none.
 MODULE_TABLE := build/signoff/kurtau/spec/values.csv
 CORE_TABLE   := build/signoff/kurtau_core/spec/values.csv
+BANK_TABLE   := build/signoff/kurtau_bank/spec/values.csv
 
 $(MODULE_TABLE):
 	$(SIGNOFF) run -j $(shell nproc) $(CONFIG)
@@ -69,7 +70,10 @@ $(MODULE_TABLE):
 $(CORE_TABLE):
 	$(SIGNOFF) run signoff/kurtau_core.toml
 
-datasheet: rtl gds $(MODULE_TABLE) $(CORE_TABLE)
+$(BANK_TABLE):
+	$(SIGNOFF) run signoff/kurtau_bank.toml
+
+datasheet: rtl gds $(MODULE_TABLE) $(CORE_TABLE) $(BANK_TABLE)
 	$(PYTHON) tools/datasheet.py
 
 # ------------------------------------------------------------------------------

@@ -244,3 +244,35 @@ the quadrature part of the current of the last 8 us of its state, as for the
 reference and the replica. At tt on the schematic the bank at code 64 read
 3.4129 pF this way and 3.4128 pF by ac analysis. Every plate sits at the
 common mode whether its bit is on or off, so switching a bit disturbs little.
+
+19. Nominal MIM count carried coupling that silicon does not have
+-----------------------------------------------------------------
+
+The 0.8 fF a unit left by note 14 was still metal 4 over capm, 54 fF on each
+replica and 1.6% of the MIM path. The nominal counts took it in, so every
+row in CI held, but a part on silicon would have read its MIM count 1.5% low
+against MIM_NOM and chosen code 65 at tt. Scaling MIM_NOM for silicon instead
+would have moved every lambda in CI by the same 1.5%, because CI simulates the
+extraction. Each replica unit is now an instance of one generator cell whose
+top contact is cut back to a single via3 pad at the plate's corner
+(``mimunit`` in ``layout/draw.tcl``), and the plate and bottom lines run in
+the gaps between units, with the columns 12 um apart. The excess computed
+from the drawn geometry with the technology file's coefficients
+(``tools/mim_excess.py``) fell from 0.847 to 0.120 fF a unit, 7.7 fF and 0.23%
+on each replica. o1 couples 12.7 fF to its replica's plate (5.0 fF without the
+excess), against 67 fF before. ``make nominal`` gave MIM_NOM 517.0, against
+525.1 before (``doc/records/excess.txt``, ``doc/records/couplings.txt``).
+
+20. Off-bit plates of the bank left where the solver stopped
+------------------------------------------------------------
+
+An off bit's plate reaches top only through its switch's drain junction and
+the off channel, femtoamperes of leakage, so an operating point may leave it
+anywhere within ngspice's current tolerance. With reltol tightened to 1e-6 the
+bank bench found the plates at a third of top and C(0) at 23.8 fF instead of
+32.1 fF. On the chip the same leakage holds the plates at top. The bank
+testbench raises gmin to 1 nS, which ngspice puts across every junction, so
+the plates sit within a millivolt of top and the bank moves by less than
+0.01 fF. The module testbench holds every bit on at its operating point and
+turns them off at 20 ns, so each off plate keeps the common mode on its own
+charge for the rest of the run.

@@ -10,6 +10,9 @@ Design review
 
 The plan was reviewed twice before the circuits were drawn, and the design as
 built was reviewed once more before the core was laid out (findings 12 to 18).
+The design as signed off was reviewed again before the banks (findings 19 to
+25), and so was the plan for the banks and the drawn blocks (findings 26 to
+29).
 The table keeps each finding with its failing case, its severity, the fix, and
 the testbench, row or run that now covers it. Where the part that would cover
 a finding is not built yet, the row says so, and the part stands in
@@ -209,4 +212,104 @@ a finding is not built yet, the row says so, and the part stands in
      - rows ``tracking_corners`` and ``tracking_mismatch`` on the extracted
        core; the time of one extracted module run and of the whole
        sign-off run (Recorded runs, section 5).
-
+   * - 19
+     - The extracted core coupled each output to its replica's plate by
+       67 fF, 51 fF of it metal 4 over capm that Magic counts as coupling to
+       the bottom plate and silicon does not have. The nominal MIM count took
+       it in, so a part would read 1.5% low and choose code 65 at tt.
+     - high
+     - Each replica unit is contacted through one via3 pad and the plate lines
+       run between the units (design note 19). The excess left, computed from
+       the drawn geometry with the technology file's coefficients, is
+       0.120 fF a unit, 7.7 fF and 0.23% a replica, and the tracking budget
+       carries it. The nominal counts are not scaled for it (finding 26).
+       MIM_NOM is 517.0 with it, and about 515.8 for silicon without it.
+     - ``doc/records/excess.txt`` (``tools/mim_excess.py`` on the core and
+       the bank), ``doc/records/couplings.txt`` (o1 and o2 to their own
+       plate 12.7 and 13.0 fF extracted, 5.0 and 5.3 fF without the excess),
+       row ``lambda_extracted``. The core's inverter, kick and clock MIMs
+       still carry 75 fF of it and stand in ``signoff/pending``.
+   * - 20
+     - The bank at code M was M/64 of the replica, with no off bits, switches
+       or mismatch draw of its own, and no netlist, layout or testbench.
+     - high
+     - kurtau_bank is built, drawn and extracted. The module testbench holds a
+       separate extracted bank, measures it at code 0 and with each bit alone
+       in its transient, and the tracking rows judge it at the run's own code
+       against the typical bank at code 64 with its off bits.
+     - ``signoff/kurtau_bank.toml`` (DRC, LVS, rows ``bank_dnl`` and
+       ``bank_inl``), rows ``tracking_corners``, ``tracking_mismatch`` and
+       ``absolute_error`` on the extracted bank, ``tests/test_post.py``.
+   * - 21
+     - No row held the oscillation amplitude, so a limiter tap moved by one
+       unit would raise it by about 60 mV with every row met.
+     - medium
+     - Project rows on the amplitude at both count starts and at the end of
+       the start-up run, 120 to 180 mV.
+     - rows ``amplitude_mos`` and ``amplitude_mim`` at every corner, and
+       ``amplitude_final`` at both ramps and every corner.
+   * - 22
+     - The integrator OTA met its 40 MHz by the model's fit (40.08 MHz) and
+       missed it by the stability testbench's direct reading (39.4 MHz), with
+       57.9 degrees against 55, before drawing adds its parasitics.
+     - medium
+     - Open. The margins come with the drawn OTA, which is not built yet.
+     - ``signoff/pending`` row ``ota-margins``.
+   * - 23
+     - The logic's current was the flow's power report at a default activity
+       of 0.1, low for a counter whose lowest bit toggles every clock.
+     - medium
+     - Open. The current from the logic bench's own activity comes with the
+       drawn blocks, which are not built yet.
+     - ``signoff/pending`` row ``logic-activity``.
+   * - 24
+     - The datasheet gave the measuring current at tt alone, 578 uA, while it
+       runs from 434 uA at ss_cold to 835 uA at ff_hot.
+     - low
+     - The datasheet gives the least and greatest analog measuring current
+       over the corners, with the logic's share added.
+     - ``doc/datasheet.rst`` section 5, from ``signoff run
+       signoff/kurtau.toml``; ``tests/test_datasheet.py``.
+   * - 25
+     - A design change that moved the typical counts by up to 0.7% still gave
+       code 64 at tt and met every row, so stale constants went unnoticed.
+     - low
+     - The module testbench prints the larger distance of the two typical
+       counts from their constants.
+     - row ``nominal_counts`` at tt, at most 1 count.
+   * - 26
+     - Scaling MIM_NOM by 0.985 for silicon would move every lambda in CI by
+       1.5%, past 1.5% on lambda_extracted and 2% on tracking.
+     - high
+     - The strip over capm went instead (finding 19). The residual excess is
+       computed and carried in the budget, and the constants stay as the
+       extracted typical run gives them.
+     - ``doc/records/excess.txt``; rows ``lambda_extracted`` and the tracking
+       rows at every corner with the constants of ``make nominal``.
+   * - 27
+     - A row on the bank at code 64 against the schematic replica would read
+       1.017 to 1.022 with the off bits and the excess, against 1.0 +-0.01.
+     - high
+     - The bank's rows are its DNL and INL. The module testbench prints the
+       bank at code 64 less its estimated off bits over the replica
+       (``bank64_rep_ratio``), which no row holds.
+     - ``signoff/kurtau_bank.toml`` rows ``bank_dnl`` and ``bank_inl``;
+       ``bank64_rep_ratio`` in every module run (datasheet section 11).
+   * - 28
+     - The resistor bank's budget missed rounding at low R, the switch share
+       at slow transistors and 70 C, and the line width of a narrower unit,
+       so it reached 5.4% at one crossing against 5%.
+     - high
+     - Open. The resistor bank is not built yet.
+     - ``signoff/pending`` row ``resistor-bank``.
+   * - 29
+     - Superposing code 0 and single bits assumes that no two bits' plate
+       nets couple, and long parallel plate buses of bits 5 and 6 would read
+       codes 96 to 127 about 20 fF high.
+     - medium
+     - Every gap of the bank's array carries one bit's plate bus, and the
+       buses of different bits are kept apart by lines on vss. The largest
+       bit-to-bit coupling extracted is 0.13 fF. The bank testbench measures
+       every code directly as well.
+     - bank testbench ``superposition_ff`` (1.7 fF at most over the corners
+       on the extracted bank, 0.03 LSB); rows ``bank_dnl`` and ``bank_inl``.

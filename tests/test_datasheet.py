@@ -53,3 +53,16 @@ def test_current_spread_names_its_corners_in_either_order():
     assert "434 uA (ff_hot)" in text and "835 uA (ss_cold)" in text
     with pytest.raises(datasheet.DatasheetError):
         datasheet.logic_current(values, {"tt": {"idd_meas_ua": 578.0}, "ss_cold": {}})
+
+
+def test_bank_ratio_needs_every_corner():
+    figures = {"tt": {"bank64_rep_ratio": 1.0031}, "ff_hot": {"bank64_rep_ratio": 1.0042}}
+    assert datasheet.bank_ratio(figures) == "1.0031 (tt), 1.0042 (ff_hot)"
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.bank_ratio({"tt": {"bank64_rep_ratio": 1.0031}, "ff_hot": {}})
+
+
+def test_bank_figures_of_a_missing_run_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "BANK_RUN", tmp_path)
+    with pytest.raises((datasheet.DatasheetError, datasheet.measure.MeasureError)):
+        datasheet.bank_figures("tt")

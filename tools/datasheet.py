@@ -18,6 +18,9 @@ from kurtau import measure, nominal  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "kurtau"
 CORE_RUN = ROOT / "build" / "signoff" / "kurtau_core"
+BANK_RUN = ROOT / "build" / "signoff" / "kurtau_bank"
+BANK_CORNERS = ("tt", "ss_cold", "ff_hot")
+BANK_RUN_NAME = "signoff run signoff/kurtau_bank.toml"
 CORNERS = ("tt", "ss_cold", "ff_hot", "ss_cold_low_rc")
 RUN_NAME = "signoff run signoff/kurtau.toml"
 CORE_RUN_NAME = "signoff run signoff/kurtau_core.toml"
@@ -67,6 +70,20 @@ def corner_figures(corner):
         if name not in figures:
             raise DatasheetError(f"{folder} printed no {name}")
     return figures
+
+
+def bank_figures(corner):
+    """The bank testbench's figures and its capacitance at every code, at one corner."""
+    folder = BANK_RUN / "spec" / "bank" / corner
+    figures = measure.read_run(folder)
+    for name in ("dnl_lsb", "inl_lsb", "lsb_ff", "p0_ff", "p64_ff", "c64_ff", "superposition_ff"):
+        if name not in figures:
+            raise DatasheetError(f"{folder} printed no {name}")
+    table = measure.read_wrdata(folder / "bank.dat")
+    codes = measure.column(table, "code")
+    if codes.size != 128 or any(codes != range(128)):
+        raise DatasheetError(f"{folder / 'bank.dat'} does not hold codes 0 to 127 in order")
+    return figures | {"c127_ff": float(measure.column(table, "c_ff")[127])}
 
 
 # ------------------------------------------------------------------------------
@@ -125,6 +142,22 @@ def corner_table(figures):
               f"{f['track_err_pct']:+.2f}", f"{f['t_valid_us']:.1f}"] for corner, f in figures.items()]
     return list_table([16, 10, 10, 10, 8, 12, 10],
                       ["Corner", "count_mos", "count_mim", "lambda", "code", "tracking (%)", "t_valid (us)"], lines)
+
+
+def bank_table(figures):
+    lines = [[corner, f"{f['p0_ff']:.1f}", f"{f['lsb_ff']:.2f}", f"{f['c64_ff'] / 1e3:.4f}", f"{f['c127_ff'] / 1e3:.4f}",
+              f"{f['p64_ff']:.1f}", f"{f['dnl_lsb']:+.3f}", f"{f['inl_lsb']:+.3f}", f"{f['superposition_ff']:.2f}"]
+             for corner, f in figures.items()]
+    return list_table([12, 10, 9, 10, 10, 10, 9, 9, 12],
+                      ["Corner", "C(0) (fF)", "LSB (fF)", "C(64) (pF)", "C(127) (pF)", "P(64) (fF)", "DNL (LSB)",
+                       "INL (LSB)", "superposition (fF)"], lines)
+
+
+def bank_ratio(figures):
+    ratios = {corner: f["bank64_rep_ratio"] for corner, f in figures.items() if "bank64_rep_ratio" in f}
+    if set(ratios) != set(figures):
+        raise DatasheetError("a corner of the module run printed no bank64_rep_ratio")
+    return ", ".join(f"{value:.4f} ({corner})" for corner, value in ratios.items())
 
 
 def logic_current(values, figures):
@@ -196,9 +229,11 @@ def corner_plot(figures, values, target):
 # Document
 # ------------------------------------------------------------------------------
 
-def document(rows, values, core_values, figures, model_lines, current):
+def document(rows, values, core_values, figures, model_lines, current, banks):
     core = core_values["path_capacitance_ratio"][0][1]
     return TEMPLATE.format(
+        bank_run=BANK_RUN_NAME, bank_table=bank_table(banks), bank_ratio=bank_ratio(figures),
+        c_bank=nominal.C_BANK_NOM_PF,
         run=RUN_NAME, core_run=CORE_RUN_NAME,
         characteristics=characteristics(rows, values), corners=corner_table(figures),
         model="\n".join(f"- {line}" for line in model_lines),
@@ -217,10 +252,11 @@ def main():
         figures = {corner: corner_figures(corner) for corner in CORNERS}
         current = logic_current(values, figures)
         model_lines = model_summary()
+        banks = {corner: bank_figures(corner) for corner in BANK_CORNERS}
     except (DatasheetError, measure.MeasureError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
-    text = document(rows + core_rows, values | core_values, core_values, figures, model_lines, current)
+    text = document(rows + core_rows, values | core_values, core_values, figures, model_lines, current, banks)
     (ROOT / "doc" / "datasheet.rst").write_text(text)
     corner_plot(figures, values, ROOT / "doc" / "corners.png")
     done = subprocess.run([sys.executable, str(ROOT / "tools" / "plot_typ.py"), str(RUN / "spec" / "module" / "tt"),
@@ -229,7 +265,12 @@ def main():
     if done.returncode != 0:
         print("datasheet: the waveform plot failed", file=sys.stderr)
         return 1
-    print("datasheet: wrote doc/datasheet.rst, doc/corners.png and doc/typ_waveforms.png")
+    done = subprocess.run([sys.executable, str(ROOT / "tools" / "plot_bank.py"), str(BANK_RUN),
+                           str(ROOT / "doc" / "bank_codes.png")], cwd=ROOT, env=os.environ | {"PYTHONPATH": str(ROOT)})
+    if done.returncode != 0:
+        print("datasheet: the bank plot failed", file=sys.stderr)
+        return 1
+    print("datasheet: wrote doc/datasheet.rst, doc/corners.png, doc/typ_waveforms.png and doc/bank_codes.png")
     return 0
 
 
@@ -527,6 +568,64 @@ path capacitance ratio on the extracted core is {core_ratio} at tt (0.95 to
 
 .. image:: layout.png
    :alt: kurtau_core layout
+
+The front end's bank, kurtau_bank, is drawn by ``layout/kurtau_bank.tcl``,
+214 um x 133 um, with its 127 units in one common-centroid array inside a ring
+of dummy units on vss and its switches and drivers in a strip below.
+``{bank_run}`` found no DRC violation and an LVS match.
+
+.. image:: bank_layout.png
+   :alt: kurtau_bank layout
+
+11. MIM bank
+------------
+
+kurtau_bank is the front end's 7-bit bank, built from the replica's own
+5 um x 5 um unit. Bit k holds 2^k units on a plate of its own and one
+pfet_01v8_lvt switch from that plate to top, 2^k/64 of the replica's 40 um,
+so bit 6 is the replica exactly. An inverter on vdd drives each switch, so a
+bit is on while its code line is high. An off bit's plate hangs from top
+through its switch's drain junction, so the bank at code M is M units plus
+the off bits' capacitance P(M). Its pins are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 60
+
+   * - Pin
+     - Direction
+     - Function
+   * - top
+     - analog
+     - common node of the switches, the virtual-ground side
+   * - bot
+     - analog
+     - common bottom plate, the amplifier-output side
+   * - b0 to b6
+     - input
+     - code lines, high for on, full-swing logic levels
+   * - vdd, vss
+     - supply
+     - supply of the gate drivers, substrate
+
+The table gives the extracted bank at 500 kHz with top and bot at 0.556 vdd,
+from the bank testbench at every code of ``{bank_run}``. The LSB is
+(C(127) - C(0))/127, the INL is taken against the line through codes 0 and
+127, P(64) is C(0) split by the switches' drain areas, and the superposition
+column is the largest difference between the bank measured at each code and
+the sum of code 0 and its single bits. The limits on DNL and INL are 0.5 LSB.
+
+{bank_table}
+.. image:: bank_codes.png
+   :alt: kurtau_bank error over the codes
+
+The tracking rows judge this bank. The module testbench holds a separate
+extracted kurtau_bank, measures it at code 0 and with each bit alone, and
+forms C_bank(M) at the code that the run's own counts give. Tracking is taken
+against the typical bank at code 64 with its off bits, {c_bank:.5f} pF from
+``make nominal``. The bank at code 64 less its estimated off bits, over the
+separate schematic replica, is {bank_ratio}. The rest is the bank's wiring and
+the residual metal 4 over its plates.
 """
 
 

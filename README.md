@@ -27,7 +27,17 @@ where N is the bank code that the front end wants at the typical corner.
  | park buffer |-park->| MOS pair or code-64 MIM replica  |
  | (kurtau_ota)|       +----------------------------------+
  +-------------+
+
+ front end:   M = round(lambda N) --> b0..b6 +---------------------------+
+                                             | kurtau_bank, 7-bit MIM    |
+                                  top <----->| bank of 2^k replica units |
+                                  bot <----->| on their own bit switches |
+                                             +---------------------------+
 ```
+
+kurtau_bank is the front end's bank itself, delivered as a drawn cell beside
+the module. The module's tracking rows judge a separate copy of it at the
+code that each run's counts give.
 
 ## 1 Results
 
@@ -121,9 +131,9 @@ of what is not met, which `.ci/run` prints. It holds no row at present.
 | `make model` | the model testbench at the four corners, then the model's long records over target codes 48 to 127 and 4000 clock phases and jitter draws, in `doc/records/model.txt` |
 | `make datasheet` | writes `doc/datasheet.rst` and its plots from the sign-off run (running it first if there is none) and the model's records |
 | `make signoff` | `signoff run signoff/kurtau.toml` |
-| `make gds` | draws the core into `build/layout/kurtau_core.gds` (Magic, `layout/kurtau_core.tcl`) |
-| `make layout` | `make gds`, then `signoff run signoff/kurtau_core.toml` (DRC, LVS, extraction, the core's row) and the module testbench at tt on the extracted core |
-| `make layout-plot` | writes the picture `doc/layout.png` of the drawn core |
+| `make gds` | draws the core and the bank into `build/layout/kurtau_core.gds` and `build/layout/kurtau_bank.gds` (Magic, `layout/kurtau_core.tcl` and `layout/kurtau_bank.tcl`) |
+| `make layout` | `make gds`, then `signoff run` on `signoff/kurtau_core.toml` and `signoff/kurtau_bank.toml` (DRC, LVS, extraction, each cell's rows) and the module testbench at tt on the extracted core and bank |
+| `make layout-plot` | writes the pictures `doc/layout.png` and `doc/bank_layout.png` of the drawn cells |
 | `make flow` | the sequencer through the OpenROAD flow (bench `flow`), recorded in `doc/records/flow.txt` |
 
 ## 5 Layout of the repository
@@ -131,49 +141,66 @@ of what is not met, which `.ci/run` prints. It holds no row at present.
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the module netlist `kurtau_analog.spice` |
-| `layout/` | the Magic script that draws the core |
+| `layout/` | the Magic scripts that draw the core and the bank, and the drawing procedures that both source (`draw.tcl`) |
 | `rtl/` | the sequencer `kurtau_seq.sv` and its d_cosim wrapper |
 | `flow/` | the OpenROAD flow script of the sequencer, its settings, SDC and report script |
 | `benches/` | ngspice testbenches (module, stability, startup, powerdown, core), the model's block decks and the logic bench script |
 | `kurtau/` | firmware arithmetic, record parser, waveform measurements, nominal constants, the behavioural model and its testbench |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | Python tests, the Icarus testbenches, and test inputs in `tests/cases/` |
+| `tools/` | generators of the constants, datasheet and plots, and the excess and coupling reports of the drawn cells |
 | `doc/` | datasheet, design review, design notes and recorded runs |
 
 ## 6 Core layout
 
 The oscillator core is drawn by a Magic script from the kit's device
 generators. The code-64 replicas share one array of 128 units of 5 um x 5 um
-in columns ABBA, inside a ring of dummy units on vss. Below it, the 24 gate
-capacitors of the two references stand in one row in ABBA order with a dummy
-at each end, and their hold resistors stand at the ends of the row. A channel
-of metal 2 tracks separates the row from the switch strip, in which the
-devices of the two paths are mirrored about the centre line, and the ring
-resistors, with the inverter's input and feedback strings interleaved, are
-placed below the strip.
+in columns ABBA, inside a ring of dummy units on vss. Every unit is one
+instance of the generator's cell with its top contact cut back to a single
+via3 pad, and the plate and bottom lines run on metal 4 in the gaps between
+the units, never over capm. Below the array, the 24 gate capacitors of
+the two references stand in one row in ABBA order with a dummy at each end,
+and their hold resistors stand at the ends of the row. A channel of metal 2
+tracks separates the row from the switch strip, in which the devices of the
+two paths are mirrored about the centre line, and the ring resistors, with
+the inverter's input and feedback strings interleaved, are placed below the
+strip. The drawing procedures that the core's and the bank's scripts share
+are in `layout/draw.tcl`.
 
 ![kurtau_core](doc/layout.png)
 
 The table below gives the figures of `signoff run signoff/kurtau_core.toml`,
 which ended SIGNOFF PASS. The path capacitances come from the core testbench
-on the extracted netlist at tt, and the couplings from that netlist.
+on the extracted netlist at tt, and the couplings from that netlist
+(`tools/couplings.py`, `doc/records/couplings.txt`).
 
 | Item | Value |
 |---|---|
 | cell | 343 um x 286 um |
 | DRC, kit's KLayout deck and Magic's full rules | no violation |
 | LVS | 285 devices and 21 ports match |
-| MOS path, MIM path, between o1 and vg1 at 500 kHz | 3.426 pF, 3.473 pF |
-| path capacitance ratio (0.95 to 1.05) | 0.986 |
+| MOS path, MIM path, between o1 and vg1 at 500 kHz | 3.426 pF, 3.419 pF |
+| path capacitance ratio (0.95 to 1.05) | 1.002 |
 | o1 to vg1, o2 to vg2 | 3.1 fF each |
 | o1 and o2 to m1, m2, c1, c2 | none extracted |
-| o1 to its replica's plate node, o2 to its own | 67 fF, 68 fF |
+| o1 to its replica's plate node, o2 to its own, as extracted | 12.7 fF, 13.0 fF |
+| the same without the excess under metal 4 | 5.0 fF, 5.3 fF |
 | o1 to its reference's middle node, o2 to its own | 58 fF, 59 fF |
+| o1 to the second reference's middle node | 13.8 fF |
 
-The last two couplings lie in parallel with their own elements, so the
-nominal counts take them in, and they move lambda only by their share times
-the element's corner spread. Design note 14 gives why the replica units
-contact their top plates at the narrowest width.
+The couplings to a path's own plate and middle node lie in parallel with
+their own elements, so the nominal counts take them in, and they move lambda
+only by their share times the element's corner spread. Magic's technology
+file keeps capm out of its plane order, so it extracts metal 4 over a MIM
+plate as coupling to the bottom plate, which silicon does not have, because
+capm lies between the two. `tools/mim_excess.py` computes that excess from the
+drawn geometry with the technology file's own coefficients (84.03 aF/um2 and
+70.52 aF/um): 0.120 fF a unit, 7.7 fF and 0.23% on each replica
+(`doc/records/excess.txt`). The nominal counts keep it, because CI simulates
+the same extraction, and the tracking budget carries it as the difference
+between the extraction and silicon. The inverter, kick and clock capacitors
+of the core still use the generator's full top contact and carry 75 fF of the
+same excess between them. That item is open in `signoff/pending`.
 
 ## 7 Test-mode record
 
@@ -278,3 +305,56 @@ codes the worst tracking error of the model is -1.7%, and at ss_cold +1.9%
 
 The datasheet, `doc/datasheet.rst`, is written by `make datasheet`.
 
+
+## 10 MIM bank
+
+kurtau_bank (`spice/kurtau_bank.spice`) is the front end's 7-bit bank, built
+from the replica's own 5 um x 5 um unit. Bit k holds 2^k units on a plate of
+its own and one pfet_01v8_lvt switch from that plate to top, 2^k/64 of the
+replica's 40 um, so every bit has the replica's on-state time constant and
+bit 6 is the replica exactly. An inverter on vdd drives each switch from its
+code line, so a bit is on while its line is high. An off bit's plate hangs
+from top through its switch's drain junction, so the bank at code M is M units
+plus the off bits' capacitance P(M), about 40 fF at code 0 on the extracted
+bank. Its pins are top (the common node of the switches, the virtual-ground
+side), bot (the common bottom plate), b0 to b6, vdd and vss.
+
+`layout/kurtau_bank.tcl` draws it, 214 um x 133 um, from the same single-pad
+units as the core's replicas. The 127 units stand in one common-centroid array
+of 16 columns by 8 rows inside a ring of dummy units on vss, bit 6 in the
+replica's column pattern. Every gap between two columns carries the plate bus
+of one bit only, and the buses of different bits are kept apart by lines on
+vss, because the testbench superposes single bits. The switches and their
+drivers stand in a strip below the array, each switch under its bit's bus.
+
+![kurtau_bank](doc/bank_layout.png)
+
+The bank testbench (`benches/bank.sp`, `python3 -m kurtau.bank`) holds top
+and bot at 0.556 vdd, drives the code lines through kit buffers, and measures
+the capacitance between top and bot at 500 kHz at every code from 0 to 127.
+`signoff run signoff/kurtau_bank.toml` ended SIGNOFF PASS on the extracted
+bank, with the figures in the table below. The LSB is (C(127) - C(0))/127,
+the INL is taken against the line through codes 0 and 127, and the
+superposition column is the largest difference between a code measured
+directly and the sum of code 0 and its single bits.
+
+| Corner | C(0) | LSB | C(64) | DNL | INL | superposition |
+|---|---|---|---|---|---|---|
+| tt | 42.9 fF | 53.00 fF | 3.4334 pF | -0.059 LSB | +0.062 LSB | 1.70 fF |
+| ss_cold | 44.6 fF | 61.29 fF | 3.9656 pF | -0.050 LSB | +0.053 LSB | 1.72 fF |
+| ff_hot | 41.2 fF | 45.45 fF | 2.9485 pF | -0.074 LSB | +0.073 LSB | 1.66 fF |
+
+Both rows, |DNL| and |INL| at most 0.5 LSB, are the project's. The same
+testbench at six crossings of process, supply, temperature and passives gave
+DNL and INL within 0.073 LSB (`doc/records/bank_crossings.txt`). The planted
+fault `bank_bit5_unit_open` leaves one unit of bit 5 off its plate bus in the
+layout script, and LVS of the bank catches it.
+
+![kurtau_bank error over the codes](doc/bank_codes.png)
+
+In the module testbench a separate extracted kurtau_bank on its own supply
+holds code 0 for the first 9 us of the transient and then each bit alone for
+9 us, and `kurtau.post` superposes the eight capacitances at the code M that
+the run's own counts give. The tracking rows then take C_bank(M) against the
+typical bank at code 64 with its off bits (`C_BANK_NOM_PF` in
+`kurtau/nominal.py`), over the reference's own ratio Cmos/Cmos_nom.
