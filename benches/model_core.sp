@@ -49,47 +49,47 @@ vcin3 cin3 vcm dc 0 ac 0
 * one ac run for each driven port, ac1 to ac9 in this order
 alter @vmo1[acmag] = 1
 alter @vco1[acmag] = 1
-ac lin 9 300k 700k
+ac lin 11 300k 800k
 alter @vmo1[acmag] = 0
 alter @vco1[acmag] = 0
 alter @vmin1[acmag] = 1
 alter @vcin1[acmag] = 1
-ac lin 9 300k 700k
+ac lin 11 300k 800k
 alter @vmin1[acmag] = 0
 alter @vcin1[acmag] = 0
 alter @vmvg1[acmag] = 1
 alter @vcvg1[acmag] = 1
-ac lin 9 300k 700k
+ac lin 11 300k 800k
 alter @vmvg1[acmag] = 0
 alter @vcvg1[acmag] = 0
 alter @vmo2[acmag] = 1
 alter @vco2[acmag] = 1
-ac lin 9 300k 700k
+ac lin 11 300k 800k
 alter @vmo2[acmag] = 0
 alter @vco2[acmag] = 0
 alter @vmin2[acmag] = 1
 alter @vcin2[acmag] = 1
-ac lin 9 300k 700k
+ac lin 11 300k 800k
 alter @vmin2[acmag] = 0
 alter @vcin2[acmag] = 0
 alter @vmvg2[acmag] = 1
 alter @vcvg2[acmag] = 1
-ac lin 9 300k 700k
+ac lin 11 300k 800k
 alter @vmvg2[acmag] = 0
 alter @vcvg2[acmag] = 0
 alter @vmin3[acmag] = 1
 alter @vcin3[acmag] = 1
-ac lin 9 300k 700k
+ac lin 11 300k 800k
 alter @vmin3[acmag] = 0
 alter @vcin3[acmag] = 0
 alter @vmo3[acmag] = 1
 alter @vco3[acmag] = 1
-ac lin 9 300k 700k
+ac lin 11 300k 800k
 alter @vmo3[acmag] = 0
 alter @vco3[acmag] = 0
 alter @vmvg3[acmag] = 1
 alter @vcvg3[acmag] = 1
-ac lin 9 300k 700k
+ac lin 11 300k 800k
 alter @vmvg3[acmag] = 0
 alter @vcvg3[acmag] = 0
 * transfer admittances into the virtual grounds, and total ones at them

@@ -276,3 +276,56 @@ the plates sit within a millivolt of top and the bank moves by less than
 0.01 fF. The module testbench holds every bit on at its operating point and
 turns them off at 20 ns, so each off plate keeps the common mode on its own
 charge for the rest of the run.
+
+21. Tracking judged on the bank itself
+--------------------------------------
+
+The tracking rows took the bank at code M as M/64 of the separate replica,
+which has no off bits, no wiring of its own and the same mismatch draw at
+every code. They now take the separate extracted kurtau_bank of the module
+testbench at the run's own code against the typical bank at code 64 with its
+off bits (note 18). The bank's wiring and off-bit junctions do not follow the
+MIM corner, so the error grew most where the capacitors are high. The table
+gives the worst tracking error at each corner before (the scaled replica, core
+of commit 38aca4f) and after (the extracted bank and the core with single-pad
+units), both from ``signoff run signoff/kurtau.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before, nominal devices
+     - After, nominal devices
+     - After, 10 mismatch samples
+   * - tt
+     - 0.000%
+     - 0.000%
+     - -0.015% to +0.008%
+   * - ss_cold
+     - +0.903%
+     - +1.051%
+     - +1.040% to +1.082%
+   * - ff_hot
+     - -0.527%
+     - -0.529%
+     - -0.546% to -0.522%
+   * - ss_cold_low_rc
+     - -0.758%
+     - -0.691%
+     - not run (no mismatch row there)
+
+Before, the 30 mismatch samples ranged from -0.533% to +0.922%. The worst is
+now +1.082% at ss_cold, within the 2% of the rows and below the 1.5% at which
+a change of the design is to be reviewed again.
+
+22. Model solved outside its measured band
+------------------------------------------
+
+Once the replica array lost its 54 fF of metal 4, the MIM path at
+ss_cold_low_rc ran near 690 kHz, and the model's Newton solve stepped to
+701.7 kHz, beyond the path admittances that its testbench measures from 300 to
+700 kHz, so the model testbench stopped there. The core deck
+(``benches/model_core.sp``) now measures eleven frequencies from 300 to
+800 kHz. At ss_cold_low_rc the model's count ratio is then 0.17% from the
+transistors' (``signoff sim signoff/kurtau.toml model --corner
+ss_cold_low_rc``).

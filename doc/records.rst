@@ -14,9 +14,11 @@ line is the command that made it.
 1. Module over the corners
 --------------------------
 
-``make corners`` ran the module testbench once at each of the four corners,
-with nominal devices (``doc/records/corners.txt``). The table gives its
-figures.
+The module testbench ran once at each of the four corners, with nominal
+devices, in ``signoff run -j 8 signoff/kurtau.toml`` at commit 398605b
+(``doc/records/corners.txt``, the figures that ``make corners`` prints). The
+core and the bank are simulated from their extracted layouts. The table gives
+its figures.
 
 .. list-table::
    :header-rows: 1
@@ -27,70 +29,78 @@ figures.
      - ff_hot
      - ss_cold_low_rc
    * - count_mos, count_mim
-     - 517, 525
-     - 571, 676
-     - 459, 398
-     - 423, 377
+     - 517, 517
+     - 571, 666
+     - 459, 391
+     - 423, 371
    * - lambda, code (N = 64)
-     - 1.0002, 64
-     - 0.8579, 55
-     - 1.1713, 75
-     - 1.1396, 73
+     - 1.0000, 64
+     - 0.8574, 55
+     - 1.1739, 75
+     - 1.1402, 73
+   * - bank at the code, pF
+     - 3.4336
+     - 3.4175
+     - 3.4501
+     - 3.3604
    * - track_err_pct
      - 0.000
-     - 0.903
-     - -0.527
-     - -0.758
+     - 1.051
+     - -0.529
+     - -0.691
    * - abs_err_pct
      - 0.000
-     - -0.613
-     - 0.485
-     - -2.196
+     - -0.467
+     - 0.483
+     - -2.130
    * - lambda_err_pct
-     - 0.019
-     - 0.731
-     - -0.573
-     - -0.847
+     - 0.000
+     - 0.666
+     - -0.354
+     - -0.798
    * - t_valid_us
-     - 54.0
-     - 60.5
-     - 47.7
-     - 44.9
+     - 53.7
+     - 60.1
+     - 47.5
+     - 44.7
    * - idd_meas_ua
      - 578
      - 434
      - 835
      - 675
    * - amplitude at the MOS and MIM count starts, mV
-     - 155, 149
-     - 154, 141
-     - 157, 159
-     - 138, 143
+     - 155, 150
+     - 154, 142
+     - 157, 160
+     - 138, 144
    * - middle node over the first counted cycle, mV
      - 2.2
-     - 2.5
+     - 2.6
      - 1.7
      - 1.3
+   * - bank at code 64 less its off bits, over the replica
+     - 1.0038
+     - 1.0032
+     - 1.0045
+     - 1.0044
 
-``signoff sim --corner`` holds every row at every corner that it is given, so
-the record marks two rows as missed at corners where the specification does
-not set them: count_ratio_typ (0.845 at ss_cold) and supply_current_measuring
-(835 uA at ff_hot). Both are met at tt, which is where the specification sets
-them. At tt the MIM count is 1.6% above the MOS count, because the drawn
-replica carries more parasitic capacitance than the drawn reference (section
-7); the nominal counts take this in.
+The MIM count at tt now equals the MOS count, because the replica array no
+longer carries 54 fF of metal 4 over its plates (design note 19). The bank at
+code 64, less its estimated off bits, reads 0.3% to 0.45% above the
+schematic replica: the bank's wiring and the 7.7 fF of residual metal 4 over
+its MSB's plates.
 
 2. Module with mismatch
 -----------------------
 
-``make mc`` ran 10 fixed-seed mismatch samples at each locked corner
-(``doc/records/mc.txt``). The codes were 64 at tt, 55 at ss_cold and 75 at
-ff_hot in every sample, and the tracking error stayed between -0.533% and
-0.922%. The counts spread by about 0.5 count (one sigma), and lambda_err_pct
-ranged from -0.820% to 0.901%. The absolute error (a stretch row) stayed
-between -0.620% and 0.504%. The amplitude at the count starts stayed between
-137 and 164 mV, with a sigma of 3.5 mV at each corner. The measuring current
-at tt ranged from 561 to 605 uA.
+The same run held 10 fixed-seed mismatch samples at each locked corner
+(``doc/records/mc.txt``, the figures that ``make mc`` prints). The codes were
+64 at tt, 55 at ss_cold and 75 at ff_hot in every sample, and the tracking
+error on the extracted bank stayed between -0.546% and 1.082%. lambda_err_pct
+ranged from -0.569% to 0.672%, and the absolute error (a stretch row) from
+-0.475% to 0.490%. The amplitude at the count starts stayed between 136 and
+167 mV, with a sigma of 3.6 mV at each corner. The measuring current at tt
+ranged from 561 to 605 uA.
 
 3. Crossings
 ------------
@@ -223,12 +233,26 @@ spare (0.92% worst against 2%).
 DRC violation in the kit's KLayout deck or in Magic's full rules, and matched
 285 devices and 21 ports in LVS. The cell is 343 um x 286 um (98,092 um2).
 On the extracted netlist at tt, the core testbench gives 3.426 pF between o1
-and vg1 on the MOS path and 3.473 pF on the MIM path, a ratio of 0.986. The
+and vg1 on the MOS path and 3.419 pF on the MIM path, a ratio of 1.002. The
 extracted coupling from o1 and o2 is 3.1 fF to their own virtual grounds,
-none to m1, m2, c1 or c2, 67 and 68 fF to their own replica's plate node, and
-58 and 59 fF to their own reference's middle node. The last two lie in
-parallel with their own elements. ``doc/layout.png`` was made by
-``tools/plot_layout.py`` (``make layout-plot``).
+none to m1, m2, c1 or c2, 12.7 and 13.0 fF to their own replica's plate node
+(5.0 and 5.3 fF without the excess under metal 4), 58 and 59 fF to their own
+reference's middle node, and 13.8 fF from o1 to the second reference's middle
+node (``doc/records/couplings.txt``, before and after the replica array was
+redrawn). The couplings to a path's own nodes lie in parallel with their own
+elements. ``tools/mim_excess.py`` gives the excess under metal 4 of every MIM
+unit from the GDS (``doc/records/excess.txt``): 0.120 fF a unit, 7.674 fF on
+each replica (0.23% of the path), against 54.2 fF before, and 75 fF on the
+core's inverter, kick and clock capacitors, which keep the generator's full
+top contact. ``doc/layout.png`` was made by ``tools/plot_layout.py``
+(``make layout-plot``).
+
+The nominal constants of ``make nominal`` keep the excess, because every
+testbench simulates the same extraction: MIM_NOM is 517.0 with it. Without
+the replica's 7.7 fF, which is 0.22% of the 3.419 pF MIM path, a part on
+silicon would count about 515.8 at tt, and before the redrawing the same
+estimate was 525.1 against about 516.9. The tracking budget carries the 0.23%
+as the difference between the extraction and silicon.
 
 8. Waveforms of the typical run
 -------------------------------
@@ -320,3 +344,67 @@ caught. The stretch row tracking_codes is printed as missed (-15.1% at
 ff_hot) and gates nothing. Its misses are the target codes above 108 at
 ff_hot and above 111 at ss_cold_low_rc, where the code saturates at 127, so no
 design of the oscillator can meet them with a 7-bit bank (section 9).
+
+11. MIM bank
+------------
+
+``signoff run signoff/kurtau_bank.toml`` on the GDS of ``make gds`` found no
+DRC violation and matched the bank's devices in LVS, ran the bank testbench on
+the extracted bank at the three locked corners, and caught the planted fault
+``bank_bit5_unit_open`` by LVS. The cell is 214 um x 133 um. The table gives
+the testbench's figures, from the capacitance between top and bot at every
+code from 0 to 127 at 500 kHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - C(0), fF
+     - 42.9
+     - 44.6
+     - 41.2
+   * - LSB, fF
+     - 53.00
+     - 61.29
+     - 45.45
+   * - C(64), pF
+     - 3.4334
+     - 3.9656
+     - 2.9485
+   * - P(64) by the switches' drain areas, fF
+     - 25.5
+     - 26.6
+     - 24.5
+   * - C(64) less the schematic replica, fF
+     - 38.5
+     - 39.5
+     - 37.6
+   * - DNL, worst, LSB
+     - -0.059
+     - -0.050
+     - -0.074
+   * - INL, worst, LSB
+     - +0.062
+     - +0.053
+     - +0.073
+   * - direct against superposed, worst, fF
+     - 1.70
+     - 1.72
+     - 1.66
+
+On the schematic the bank gave C(0) of 32.1 fF and C(64) less the replica of
+18.0 fF at tt, and DNL and INL within 0.089 LSB, so extraction adds some 11 fF
+of off-bit wiring and 20 fF at code 64. The largest coupling between two bits'
+plate nets in the extracted netlist is 0.13 fF (p1 to p4), and the plate of
+bit 6 couples 14.5 fF to bot and 5.1 fF to top. ``tools/mim_excess.py`` gives
+0.120 fF of metal 4 over capm a unit on 120 units and 0.123 fF on the seven
+units contacted from below (``doc/records/excess.txt``).
+
+The bank testbench also ran once at six crossings, outside CI, on the
+extracted bank (``doc/records/bank_crossings.txt``): ss, 1.62 V with low R
+and C at 0 C and 70 C; ff, 1.62 V, 70 C and ff, 1.98 V, 0 C with high R and C;
+sf, 1.62 V, 0 C, low; fs, 1.62 V, 70 C, high. DNL stayed within -0.069 LSB,
+INL within 0.072 LSB, and the superposition difference within 1.83 fF.

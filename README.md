@@ -116,7 +116,10 @@ counts, lambda and the code. The second runs every test.
 signoff judges every row of the specification over the corners and mismatch.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. A run ends
 SIGNOFF OPEN when all that fails is listed in `signoff/pending`, the one list
-of what is not met, which `.ci/run` prints. It holds no row at present.
+of what is not met, which `.ci/run` prints. It holds no row of the sign-off at
+present, and four items of the project: findings 22, 23 and 28 of the design
+review, which belong to the drawn OTA, the logic's own activity and the
+resistor bank, and the excess under metal 4 on the core's small capacitors.
 
 ## 4 Targets
 
