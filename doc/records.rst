@@ -143,6 +143,16 @@ The worst crossing of the review, ss at 1.62 V and 0 C with low-R, low-C
 passives, has the lowest integrator margin after the fixes too, and it is the
 fourth corner ss_cold_low_rc of ``signoff/kurtau.toml``.
 
+The module testbench ran again at the same eleven crossings, outside CI, at
+commit 5db107e, with the core's single-pad replica units and the tracking
+rows on the separate extracted bank (``doc/records/crossings_bank.txt``).
+Every crossing met the limits of the module's rows: tracking from -0.98% to
++1.54%, time to valid at most 63.8 us, amplitude at the count starts 133 to
+171 mV, and lambda_err_pct from -0.80% to +0.72%. The worst tracking error,
++1.54% at sf, 1.62 V, 0 C with high R and C, was -0.39% before: lambda there
+moved from 0.8643 to 0.8676, which carries 64 lambda across 55.5, so the code
+rose from 55 to 56 and the rounding term from -0.6% to +0.9%.
+
 4. Start-up with pd low during the ramp
 ---------------------------------------
 
@@ -182,6 +192,17 @@ both configurations ended SIGNOFF PASS. One model testbench run takes about
 3 minutes of one core (its module run included), and the flow 2.8 minutes of
 CPU time on two threads. On 2 cores the whole of CI would take about 50 to 60
 minutes.
+
+On this session's machine the module testbench at ss_cold, with the core and
+the separate bank extracted, took 171 s of one core alone, and the design of
+commit 38aca4f, before the bank, took 166 s with one other run beside it,
+against the 71 s above. The machine's cores are slower, and the bank costs
+about a tenth of a module run. ``CI=true bash .ci/run`` on a clean clone of
+commit 5db107e with an empty HOME took 34 minutes 34 s on 8 cores, with 237
+minutes of CPU time, and every configuration ended SIGNOFF PASS
+(``doc/records/cpu_time.txt``). That misses the specification's aim of 30
+minutes, and the miss stands in ``signoff/pending``. With 8 runs at once each
+module run took some 260 s, about 1.6 times its time alone.
 
 6. Stability
 ------------

@@ -333,8 +333,9 @@ Section 3.3). Firmware or the production tester forms lambda and the new bank
 code from the two counts.
 
 Unless a table says otherwise, every figure comes from ``{run}``, with the
-oscillator core simulated from its extracted layout and the other analog
-blocks from their schematics with estimated wire loads.
+oscillator core and the separate bank of the module testbench simulated from
+their extracted layouts and the other analog blocks from their schematics
+with estimated wire loads.
 
 2. Block diagram
 ----------------

@@ -79,7 +79,8 @@ def main(run="build/signoff/kurtau_bank", target="doc/bank_codes.png"):
     axes.legend(loc="lower right", fontsize=8)
     axes.grid(linewidth=0.3)
     command = "signoff sim" if ".sim." in run.name else "signoff run"
-    axes.set_title(f"kurtau_bank on the {kinds.pop()}, {command} in {run} at {revision(Path.cwd())}", fontsize=9)
+    config = f"signoff/{run.name.split('.sim.')[0]}.toml"
+    axes.set_title(f"kurtau_bank, {kinds.pop()}: {command} {config} at {revision(Path.cwd())}", fontsize=9)
     figure.tight_layout()
     figure.savefig(target, dpi=90)
     return 0

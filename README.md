@@ -42,41 +42,43 @@ code that each run's counts give.
 ## 1 Results
 
 The table below is the specification table (`build/signoff/kurtau/spec/table.md`)
-of `signoff run -j 8 signoff/kurtau.toml` as `.ci/run` made it on a clean
-clone with an empty HOME, where it ended SIGNOFF PASS, as did
-`signoff run signoff/kurtau_core.toml`. In every module row the oscillator
-core kurtau_core is simulated from its extracted layout (section 6), and every
-other block from its schematic with estimated wire loads. signoff calls such a
-figure "on the schematic", because not every block is drawn. The corners are
-tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C), ff_hot (1.98 V, 70 C,
-low R and C) and the project's own ss_cold_low_rc (ss, 1.62 V, 0 C, low R and
-C), the worst crossing, with 10 fixed-seed mismatch samples at each of the
-first three where a row asks for them. The model rows come from the
-behavioural model (section 9), the logic rows from the RTL in Icarus and the
-flow rows from the routed sequencer (section 8). The stretch row on target
-codes 48 to 127 is missed where codes above 108 saturate in the 7-bit bank,
-and gates nothing. The same run of `.ci/run` took 15 min 51 s on 8 cores, with
-99 minutes of CPU time. The datasheet, `doc/datasheet.rst`, is written from
-this table by `make datasheet`.
+of `signoff run -j 8 signoff/kurtau.toml` as `.ci/run` made it at commit
+5db107e on a clean clone with an empty HOME, where it ended SIGNOFF PASS, as
+did `signoff run signoff/kurtau_core.toml` and `signoff run
+signoff/kurtau_bank.toml`. In every module row the oscillator core
+kurtau_core and the separate front-end bank kurtau_bank are simulated from
+their extracted layouts (sections 6 and 10), and every other block from its
+schematic with estimated wire loads. signoff calls such a figure "on the
+schematic", because not every block is drawn. The tracking rows judge the
+extracted bank at the code that each run's counts give. The corners are tt
+(1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C), ff_hot (1.98 V, 70 C, low R
+and C) and the project's own ss_cold_low_rc (ss, 1.62 V, 0 C, low R and C),
+the worst crossing, with 10 fixed-seed mismatch samples at each of the first
+three where a row asks for them. The model rows come from the behavioural
+model (section 9), the logic rows from the RTL in Icarus and the flow rows
+from the routed sequencer (section 8). The stretch row on target codes 48 to
+127 is missed where codes above 108 saturate in the 7-bit bank, and gates
+nothing. The datasheet, `doc/datasheet.rst`, is written from this table by
+`make datasheet`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| MOS count over MIM count, typical | at least 0.95, at most 1.05 | 0.98476 |  | tt | 0.98476 | 0.98476 | met on the schematic |
-| bank at round(lambda x 64) against 64 typical units x Cmos/Cmos_nom, nominal devices | at least -2, at most 2 | 0.90277 | % | ss_cold | -0.75782 | 0.90277 | met on the schematic |
-| bank at round(lambda x 64) against 64 typical units x Cmos/Cmos_nom, with mismatch | at least -2, at most 2 | 0.92245 | % | ss_cold sample 8 | -0.53342 | 0.92245 | met on the schematic |
-| START to counts valid | at most 70 | 60.454 | us | ss_cold | 44.922 | 60.454 | met on the schematic |
+| MOS count over MIM count, typical | at least 0.95, at most 1.05 | 1 |  | tt | 1 | 1 | met on the schematic |
+| bank at round(lambda x 64) against 64 typical units x Cmos/Cmos_nom, nominal devices | at least -2, at most 2 | 1.0514 | % | ss_cold | -0.69137 | 1.0514 | met on the schematic |
+| bank at round(lambda x 64) against 64 typical units x Cmos/Cmos_nom, with mismatch | at least -2, at most 2 | 1.0818 | % | ss_cold sample 8 | -0.54614 | 1.0818 | met on the schematic |
+| START to counts valid | at most 70 | 60.079 | us | ss_cold | 44.672 | 60.079 | met on the schematic |
 | supply current while measuring | at most 750 | 577.88 | uA | tt | 577.88 | 577.88 | met on the schematic |
-| bank at round(lambda x 64) against 64 typical units, reference spread included | at least -6, at most 6 | -0.62 | % | ss_cold sample 4 | -0.62 | 0.50436 | met on the schematic (stretch) |
-| lambda from counts against lambda from ac capacitances, extracted core | at least -1.5, at most 1.5 | -0.84744 | % | ss_cold_low_rc | -0.84744 | 0.73057 | met on the schematic |
-| phase margin, first integrator OTA with its load, both paths | at least 55 | 58.255 | deg | ss_cold_low_rc | 58.255 | 81.891 | met on the schematic |
-| phase margin, second integrator OTA with its load, both paths | at least 55 | 57.943 | deg | ss_cold_low_rc | 57.943 | 81.146 | met on the schematic |
+| bank at round(lambda x 64) against 64 typical units, reference spread included | at least -6, at most 6 | 0.49033 | % | ff_hot sample 9 | -0.47548 | 0.49033 | met on the schematic (stretch) |
+| lambda from counts against lambda from ac capacitances, extracted core | at least -1.5, at most 1.5 | -0.79815 | % | ss_cold_low_rc | -0.79815 | 0.66591 | met on the schematic |
+| phase margin, first integrator OTA with its load, both paths | at least 55 | 58.43 | deg | ss_cold_low_rc | 58.43 | 81.786 | met on the schematic |
+| phase margin, second integrator OTA with its load, both paths | at least 55 | 58.036 | deg | ss_cold_low_rc | 58.036 | 81.056 | met on the schematic |
 | phase margin, inverter OTA with its load | at least 55 | 94.203 | deg | ss_cold_low_rc | 94.203 | 97.03 | met on the schematic |
-| phase margin, park buffer OTA with its load | at least 55 | 63.429 | deg | ff_hot | 63.429 | 85.5 | met on the schematic |
-| bias current within 5% of final, after pd is released at the end of the supply ramp | at most 5 | 0.95322 | us | ss_cold tramp=1e-06 | 0.82623 | 0.95322 | met on the schematic |
-| oscillator amplitude 12 us after pd is released, against its final value | at least -10, at most 10 | -0.62404 | % | ss_cold_low_rc tramp=0.0001 | -0.62404 | -0.081595 | met on the schematic |
+| phase margin, park buffer OTA with its load | at least 55 | 63.405 | deg | ff_hot | 63.405 | 85.401 | met on the schematic |
+| bias current within 5% of final, after pd is released at the end of the supply ramp | at most 5 | 0.95393 | us | ss_cold tramp=0.0001 | 0.82598 | 0.95393 | met on the schematic |
+| oscillator amplitude 12 us after pd is released, against its final value | at least -10, at most 10 | -0.61195 | % | ss_cold_low_rc tramp=1e-06 | -0.61195 | -0.081038 | met on the schematic |
 | analog power-down current | at most 1 | 0.091435 | uA | ff_hot | 0.091435 | 0.091435 | met on the schematic |
-| model count ratio against the transistor count ratio | at least -1, at most 1 | -0.18353 | % | tt | -0.18353 | 0.17777 | met on the schematic |
-| worst tracking error over target codes 48 to 127, model | at least -2, at most 2 | -15.116 | % | ff_hot | -15.116 | 1.7589 | missed on the schematic (stretch) |
+| model count ratio against the transistor count ratio | at least -1, at most 1 | -0.19231 | % | tt | -0.19231 | 0.16922 | met on the schematic |
+| worst tracking error over target codes 48 to 127, model | at least -2, at most 2 | -15.116 | % | ff_hot | -15.116 | 1.6084 | missed on the schematic (stretch) |
 | failed checks of the self-checking sequencer bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -84,8 +86,15 @@ this table by `make datasheet`.
 | worst hold slack, slow corner, 5% derate | at least 0 | 0.3728 | ns | tt | 0.3728 | 0.3728 | met |
 | worst setup slack, fast corner, 5% derate | at least 0 | 9.6352 | ns | tt | 9.6352 | 9.6352 | met |
 | worst hold slack, fast corner, 5% derate | at least 0 | 0.1425 | ns | tt | 0.1425 | 0.1425 | met |
-| integrator OTA gain-bandwidth at 1 MHz on the core's load, both paths | at least 40 | 40.083 | MHz | ss_cold | 40.083 | 40.083 | met on the schematic |
+| integrator OTA gain-bandwidth at 1 MHz on the core's load, both paths | at least 40 | 40.09 | MHz | ss_cold | 40.09 | 40.09 | met on the schematic |
+| oscillator amplitude at the start of the MOS count | at least 120, at most 180 | 138.06 | mV | ss_cold_low_rc | 138.06 | 156.75 | met on the schematic |
+| oscillator amplitude at the start of the MIM count | at least 120, at most 180 | 160.32 | mV | ff_hot | 141.89 | 160.32 | met on the schematic |
+| oscillator amplitude over the last cycles of the start-up run | at least 120, at most 180 | 138.15 | mV | ss_cold_low_rc tramp=0.0001 | 138.15 | 156.85 | met on the schematic |
+| typical counts against the firmware's nominal constants, the larger of the two | at least -1, at most 1 | 0.030832 | counts | tt | 0.030832 | 0.030832 | met on the schematic |
 | logic supply current at 32 MHz, flow power report | at most 200 | 130.11 | uA | tt | 130.11 | 130.11 | met |
+
+The same `.ci/run` took 34 min 34 s on 8 cores, with 237 minutes of CPU time,
+over the specification's aim of 30 minutes (`doc/records.rst`, section 5).
 
 ## 2 Set-up
 
