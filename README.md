@@ -137,7 +137,7 @@ resistor bank, and the excess under metal 4 on the core's small capacitors.
 | `make typ` | module testbench at tt on the extracted core: counts, lambda, code |
 | `make corners` | module testbench at the four corners, recorded in `doc/records/corners.txt` |
 | `make mc` | the same with 10 mismatch samples at each locked corner, recorded in `doc/records/mc.txt` |
-| `make nominal` | writes the firmware constants `kurtau/nominal.py` from the typical run on the extracted core |
+| `make nominal` | writes the firmware constants `kurtau/nominal.py` (the nominal counts, capacitances and the bank at code 64) from the typical run on the extracted core and bank |
 | `make test` | the sequencer's Icarus testbench and the Python tests |
 | `make records` | shifts test-mode records out of the RTL in Icarus into `tests/cases/records.txt` |
 | `make model` | the model testbench at the four corners, then the model's long records over target codes 48 to 127 and 4000 clock phases and jitter draws, in `doc/records/model.txt` |
