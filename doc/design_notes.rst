@@ -329,3 +329,14 @@ ss_cold_low_rc ran near 690 kHz, and the model's Newton solve stepped to
 800 kHz. At ss_cold_low_rc the model's count ratio is then 0.17% from the
 transistors' (``signoff sim signoff/kurtau.toml model --corner
 ss_cold_low_rc``).
+
+23. Plate buses beside the bottom-plate contacts
+------------------------------------------------
+
+At the replica's 10 um column pitch, a plate bus in the gap between two
+columns of single-pad units stood 1.4 um from the generator's bottom-plate
+contact strips on metal 4. The bank's bit 6 plate then coupled 21.1 fF to
+bot, against 14.5 fF at 12 um, DRC failed on the bus spacing, and the core's
+replica plates coupled 6.5 fF more to their own outputs. Both arrays now use
+a 12 um column pitch, which keeps each bus 2.4 um from the strips, and the
+core's cell stayed 343 um x 286 um.

@@ -97,9 +97,9 @@ def superposition_error(capacitance):
     return float(np.max(np.abs(capacitance - superposed(capacitance[0], singles))))
 
 
-def off_bits_at_msb(capacitance):
+def off_bits_at_msb(c0):
     """The six lower bits' off capacitance at code 64, from code 0 and their drain share."""
-    return float(_transfer(capacitance)[0]) * LOWER_DRAIN_SHARE
+    return float(c0) * LOWER_DRAIN_SHARE
 
 
 def figures(table):
@@ -109,7 +109,7 @@ def figures(table):
             "inl_lsb": worst(inl(capacitance)),
             "superposition_ff": superposition_error(capacitance),
             "p0_ff": float(capacitance[0]),
-            "p64_ff": off_bits_at_msb(capacitance),
+            "p64_ff": off_bits_at_msb(capacitance[0]),
             "c64_rep_ff": float(capacitance[MSB_CODE] - table["c_rep_ff"][MSB_CODE]),
             "lsb_ff": lsb(capacitance),
             "c64_ff": float(capacitance[MSB_CODE])}

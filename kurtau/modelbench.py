@@ -143,7 +143,7 @@ def read_noise(columns):
 
 def transistor_counts(columns, supply):
     """Counts, counted windows and clock phase of the module run."""
-    figures = post.module_figures(columns, supply, post.nominals())
+    figures = post.module_figures(columns, supply, post.nominals(), post.bank_capacitances(columns))
     windows = post.counted_windows(columns, supply)
     period = 1 / model.CLOCK_HZ
     phase = (windows["switch"] - CLOCK_TO_OUTPUT) % period

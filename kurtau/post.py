@@ -38,12 +38,11 @@ BANK_STATE = 9e-6
 BANK_WINDOW = 8e-6
 
 
-def module_figures(columns, supply, nominals, bank_runs=None):
+def module_figures(columns, supply, nominals, bank_runs):
     """Every figure of the module testbench. Missing edges give nan, not an error.
 
     bank_runs holds the separate bank's capacitances in pF, code 0 first and
-    then each bit alone. Without it the bank at code M is the replica scaled by
-    M/64, as before the bank was built.
+    then each bit alone.
     """
     time = measure.column(columns, "time")
     half = supply / 2
@@ -59,10 +58,8 @@ def module_figures(columns, supply, nominals, bank_runs=None):
     start = float(started[0])
     valid = measure.crossings(time, measure.column(columns, "v(valid)"), half)
     valid = valid[valid > start]
-    if bank_runs is not None:
-        figures["c_bank64_pf"] = bank.at_code(bank_runs[0], bank_runs[1:], TARGET_CODE)
-        offbits = bank.LOWER_DRAIN_SHARE * bank_runs[0]
-        figures["bank64_rep_ratio"] = (figures["c_bank64_pf"] - offbits) / figures["c_rep_pf"]
+    figures["c_bank64_pf"] = bank.at_code(bank_runs[0], bank_runs[1:], TARGET_CODE)
+    figures["bank64_rep_ratio"] = (figures["c_bank64_pf"] - bank.off_bits_at_msb(bank_runs[0])) / figures["c_rep_pf"]
     names = ("count_mos", "count_mim", "count_ratio", "lambda", "code", "t_valid_us", "idd_meas_ua", "track_err_pct",
              "abs_err_pct", "lambda_err_pct", "amp_mos_mv", "amp_mim_mv", "mid_mv", "cycles_mos", "cycles_mim",
              "c_bank_pf", "nominal_offset_counts")
@@ -105,11 +102,8 @@ def module_figures(columns, supply, nominals, bank_runs=None):
     code = kurtau.code(lam, TARGET_CODE)
     rep = figures["c_rep_pf"] / nominals["c_rep"]
     ref = figures["c_mos_pf"] / nominals["c_mos"]
-    if bank_runs is None:
-        scaled = code / TARGET_CODE * rep
-    else:
-        figures["c_bank_pf"] = bank.at_code(bank_runs[0], bank_runs[1:], code)
-        scaled = figures["c_bank_pf"] / nominals["c_bank"]
+    figures["c_bank_pf"] = bank.at_code(bank_runs[0], bank_runs[1:], code)
+    scaled = figures["c_bank_pf"] / nominals["c_bank"]
     figures |= {"lambda": lam, "code": code,
                 "track_err_pct": 100 * (scaled / ref - 1),
                 "abs_err_pct": 100 * (scaled - 1),

@@ -9,7 +9,32 @@ import pytest
 from kurtau import measure, post
 
 VDD = 1.8
-NOMINALS = {"mos": 512.0, "mim": 512.0, "c_mos": 3.3, "c_rep": 3.3}
+NOMINALS = {"mos": 512.0, "mim": 512.0, "c_mos": 3.3, "c_rep": 3.3, "c_bank": 3.3}
+
+UNIT_PF = 0.053
+OFF_PF = 0.0002
+
+
+def bank_states(c0=OFF_PF * 127, units=UNIT_PF, heavy=None):
+    """The bank's states as the testbench holds them: code 0, then each bit alone, in pF."""
+    states = [c0]
+    for bit in range(7):
+        on = units * 2 ** bit * (1.02 if bit == heavy else 1.0)
+        states.append(c0 + on - OFF_PF * 2 ** bit)
+    return states
+
+
+def ideal_bank(replica_pf):
+    """A bank of exactly M/64 of the replica at code M, with almost no off bits."""
+    return [1e-6] + [1e-6 + replica_pf / 64 * 2 ** bit for bit in range(7)]
+
+
+def bank_current(columns, states):
+    time = columns["time"]
+    omega = 2 * np.pi * 500e3
+    index = np.clip(((time - 10e-9) // 9e-6).astype(int), 0, 7)
+    farads = np.array(states)[index] * 1e-12
+    return columns | {"i(vkt)": 10e-3 * omega * farads * np.cos(omega * time)}
 
 
 def waveforms(mos_period, mim_period, capacitances=(3.3, 3.3), discarded=2, valid=True, amplitudes=(0.15, 0.16)):
@@ -41,15 +66,15 @@ def waveforms(mos_period, mim_period, capacitances=(3.3, 3.3), discarded=2, vali
     for bit in range(10):
         columns[f"v(cm{bit})"] = step(done) * ((count_mos >> bit) & 1)
         columns[f"v(cn{bit})"] = step(done) * ((count_mim >> bit) & 1)
-    return columns
+    return bank_current(columns, ideal_bank(capacitances[1]))
 
 
 def test_typical_run():
-    figures = post.module_figures(waveforms(2.0e-6, 2.0e-6), VDD, NOMINALS)
+    figures = post.module_figures(waveforms(2.0e-6, 2.0e-6), VDD, NOMINALS, ideal_bank(3.3))
     assert (figures["count_mos"], figures["count_mim"]) == (512, 512)
     assert figures["lambda"] == pytest.approx(1.0)
     assert figures["code"] == 64
-    assert figures["track_err_pct"] == pytest.approx(0.0)
+    assert figures["track_err_pct"] == pytest.approx(0.0, abs=1e-3)
     assert figures["t_valid_us"] == pytest.approx(16.6 + 16 + 20 + 0.1 - 0.5, abs=0.01)
     assert figures["idd_meas_ua"] == pytest.approx(500, rel=1e-6)
     assert figures["amp_mos_mv"] == pytest.approx(150, rel=5e-3)
@@ -59,58 +84,58 @@ def test_typical_run():
 
 
 def test_slow_replica():
-    figures = post.module_figures(waveforms(2.0e-6, 2.2e-6, (3.3, 3.63)), VDD, NOMINALS)
+    figures = post.module_figures(waveforms(2.0e-6, 2.2e-6, (3.3, 3.63)), VDD, NOMINALS, ideal_bank(3.63))
     assert figures["c_rep_pf"] == pytest.approx(3.63, rel=1e-4)
     assert figures["c_mos_pf"] == pytest.approx(3.3, rel=1e-4)
     assert (figures["count_mos"], figures["count_mim"]) == (512, 563)
     assert figures["count_ratio"] == pytest.approx(512 / 563)
     assert figures["lambda"] == pytest.approx(512 / 563)
     assert figures["code"] == 58
-    assert figures["track_err_pct"] == pytest.approx(100 * (58 / 64 * 1.1 - 1))
-    assert figures["abs_err_pct"] == pytest.approx(100 * (58 / 64 * 1.1 - 1))
+    assert figures["track_err_pct"] == pytest.approx(100 * (58 / 64 * 1.1 - 1), abs=1e-3)
+    assert figures["abs_err_pct"] == pytest.approx(100 * (58 / 64 * 1.1 - 1), abs=1e-3)
     assert figures["lambda_err_pct"] == pytest.approx(100 * (512 / 563 * 1.1 - 1))
 
 
 def test_slow_reference():
-    figures = post.module_figures(waveforms(2.2e-6, 2.0e-6, (3.63, 3.3)), VDD, NOMINALS)
+    figures = post.module_figures(waveforms(2.2e-6, 2.0e-6, (3.63, 3.3)), VDD, NOMINALS, ideal_bank(3.3))
     assert (figures["count_mos"], figures["count_mim"]) == (563, 512)
     assert figures["code"] == 70
-    assert figures["track_err_pct"] == pytest.approx(100 * (70 / 64 / 1.1 - 1))
-    assert figures["abs_err_pct"] == pytest.approx(100 * (70 / 64 - 1))
+    assert figures["track_err_pct"] == pytest.approx(100 * (70 / 64 / 1.1 - 1), abs=1e-3)
+    assert figures["abs_err_pct"] == pytest.approx(100 * (70 / 64 - 1), abs=1e-3)
 
 
 def test_no_valid_gives_no_figures():
-    figures = post.module_figures(waveforms(2e-6, 2e-6, valid=False), VDD, NOMINALS)
+    figures = post.module_figures(waveforms(2e-6, 2e-6, valid=False), VDD, NOMINALS, ideal_bank(3.3))
     assert math.isnan(figures["t_valid_us"]) and math.isnan(figures["count_ratio"])
 
 
 def test_no_nominals_gives_counts_only():
-    figures = post.module_figures(waveforms(2e-6, 2e-6), VDD, dict.fromkeys(NOMINALS))
+    figures = post.module_figures(waveforms(2e-6, 2e-6), VDD, dict.fromkeys(NOMINALS), ideal_bank(3.3))
     assert figures["count_mos"] == 512 and math.isnan(figures["lambda"])
 
 
 def test_wrong_number_of_discarded_cycles_fails():
     with pytest.raises(measure.MeasureError):
-        post.module_figures(waveforms(2e-6, 2e-6, discarded=1), VDD, NOMINALS)
+        post.module_figures(waveforms(2e-6, 2e-6, discarded=1), VDD, NOMINALS, ideal_bank(3.3))
 
 
 def test_missing_probe_current_fails():
     columns = waveforms(2e-6, 2e-6)
     del columns["i(vbr)"]
     with pytest.raises(measure.MeasureError):
-        post.module_figures(columns, VDD, NOMINALS)
+        post.module_figures(columns, VDD, NOMINALS, ideal_bank(3.3))
 
 
 def test_probe_current_of_the_wrong_sign_fails():
     with pytest.raises(measure.MeasureError):
-        post.module_figures(waveforms(2e-6, 2e-6, (3.3, -3.3)), VDD, NOMINALS)
+        post.module_figures(waveforms(2e-6, 2e-6, (3.3, -3.3)), VDD, NOMINALS, ideal_bank(3.3))
 
 
 def test_missing_column_fails():
     columns = waveforms(2e-6, 2e-6)
     del columns["v(cmp)"]
     with pytest.raises(measure.MeasureError):
-        post.module_figures(columns, VDD, NOMINALS)
+        post.module_figures(columns, VDD, NOMINALS, ideal_bank(3.3))
 
 
 # Start-up figures
@@ -158,27 +183,6 @@ def test_startup_with_pd_low_counts_from_the_ramp():
 
 # Separate bank in the module testbench
 
-UNIT_PF = 0.053
-OFF_PF = 0.0002
-
-
-def bank_states(c0=OFF_PF * 127, units=UNIT_PF, heavy=None):
-    """The bank's states as the testbench holds them: code 0, then each bit alone, in pF."""
-    states = [c0]
-    for bit in range(7):
-        on = units * 2 ** bit * (1.02 if bit == heavy else 1.0)
-        states.append(c0 + on - OFF_PF * 2 ** bit)
-    return states
-
-
-def bank_current(columns, states):
-    time = columns["time"]
-    omega = 2 * np.pi * 500e3
-    index = np.clip(((time - 10e-9) // 9e-6).astype(int), 0, 7)
-    farads = np.array(states)[index] * 1e-12
-    return columns | {"i(vkt)": 10e-3 * omega * farads * np.cos(omega * time)}
-
-
 def test_bank_states_read_back():
     states = bank_states()
     columns = bank_current(waveforms(2e-6, 2e-6), states)
@@ -193,8 +197,10 @@ def test_bank_states_in_their_own_windows():
 
 
 def test_bank_without_its_current_fails():
+    columns = waveforms(2e-6, 2e-6)
+    del columns["i(vkt)"]
     with pytest.raises(measure.MeasureError):
-        post.bank_capacitances(waveforms(2e-6, 2e-6))
+        post.bank_capacitances(columns)
 
 
 def test_bank_of_the_wrong_sign_fails():
@@ -240,7 +246,7 @@ def test_bank_code_64_against_the_replica():
 
 
 def test_nominal_offset_takes_the_larger_count_offset():
-    low = post.module_figures(waveforms(2e-6, 2e-6), VDD, NOMINALS | {"mos": 512.4, "mim": 511.2})
-    high = post.module_figures(waveforms(2e-6, 2e-6), VDD, NOMINALS | {"mos": 510.6, "mim": 512.3})
+    low = post.module_figures(waveforms(2e-6, 2e-6), VDD, NOMINALS | {"mos": 512.4, "mim": 511.2}, ideal_bank(3.3))
+    high = post.module_figures(waveforms(2e-6, 2e-6), VDD, NOMINALS | {"mos": 510.6, "mim": 512.3}, ideal_bank(3.3))
     assert low["nominal_offset_counts"] == pytest.approx(0.8, abs=1e-3)
     assert high["nominal_offset_counts"] == pytest.approx(1.4, abs=1e-3)
