@@ -83,9 +83,39 @@ rk5  k5s k5 50
 rk6  k6s k6 50
 xbank kt kb k0 k1 k2 k3 k4 k5 k6 kd 0 kurtau_bank
 
+* ------------------------------------------------------------------------------
+* Front-end resistor bank for R_rbank(code)
+* ------------------------------------------------------------------------------
+* A separate kurtau_rbank on the MIM bank's code lines and supply, with 10 mV
+* across it at the common mode. kurtau.post takes its DC conductance over the
+* same windows as the bank's and superposes it at the run's own resistor code.
+* A DC analysis after the transient would restart the sequencer, as an ac one
+* does.
+vra  ra  0 dc {0.556*vdd + 0.01}
+vrb  rb  0 dc {0.556*vdd}
+xrbank ra rb k0 k1 k2 k3 k4 k5 k6 kd 0 kurtau_rbank
+
+* ------------------------------------------------------------------------------
+* Ring resistor for R/R_nom
+* ------------------------------------------------------------------------------
+* Nine of the ring's units in series, as each ring resistor, with 10 mV across
+* at the common mode, so that gamma can be set against the resistance that it
+* stands for.
+vga  ga  0 dc {0.556*vdd + 0.01}
+vgb  gb  0 dc {0.556*vdd}
+xg1  ga  g1  0 sky130_fd_pr__res_high_po w=1.41 l=43.45
+xg2  g1  g2  0 sky130_fd_pr__res_high_po w=1.41 l=43.45
+xg3  g2  g3  0 sky130_fd_pr__res_high_po w=1.41 l=43.45
+xg4  g3  g4  0 sky130_fd_pr__res_high_po w=1.41 l=43.45
+xg5  g4  g5  0 sky130_fd_pr__res_high_po w=1.41 l=43.45
+xg6  g5  g6  0 sky130_fd_pr__res_high_po w=1.41 l=43.45
+xg7  g6  g7  0 sky130_fd_pr__res_high_po w=1.41 l=43.45
+xg8  g7  g8  0 sky130_fd_pr__res_high_po w=1.41 l=43.45
+xg9  g8  gb  0 sky130_fd_pr__res_high_po w=1.41 l=43.45
+
 .control
 save v(start) v(valid) v(cmp) v(sel_mim) v(xdut.o1) v(xdut.o2) v(xdut.vcm)
-+ v(xdut.mid1) i(vsup) i(vbm) i(vbr) i(vkt)
++ v(xdut.mid1) i(vsup) i(vbm) i(vbr) i(vkt) i(vrb) i(vgb) v(ra) v(rb) v(xrbank.p6_0)
 + v(cm0) v(cm1) v(cm2) v(cm3) v(cm4) v(cm5) v(cm6) v(cm7) v(cm8) v(cm9)
 + v(cn0) v(cn1) v(cn2) v(cn3) v(cn4) v(cn5) v(cn6) v(cn7) v(cn8) v(cn9)
 tran 2n 72u 0 5n
@@ -93,7 +123,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 wrdata module.dat v(start) v(valid) v(cmp) v(sel_mim) v(xdut.o1) v(xdut.o2)
-+ v(xdut.vcm) v(xdut.mid1) i(vsup) i(vbm) i(vbr) i(vkt)
++ v(xdut.vcm) v(xdut.mid1) i(vsup) i(vbm) i(vbr) i(vkt) i(vrb) i(vgb) v(ra) v(rb) v(xrbank.p6_0)
 + v(cm0) v(cm1) v(cm2) v(cm3) v(cm4) v(cm5) v(cm6) v(cm7) v(cm8) v(cm9)
 + v(cn0) v(cn1) v(cn2) v(cn3) v(cn4) v(cn5) v(cn6) v(cn7) v(cn8) v(cn9)
 .endc

@@ -342,6 +342,35 @@ def tracking_error_pct(count_mos, count_mim, target, c_mos_ratio, c_rep_ratio, n
     return 100 * (code / target * c_rep_ratio / c_mos_ratio - 1)
 
 
+def gamma_terms(cycles_mos, count_mos, mos_nom, c_mos_ratio, r_ratio, target=64):
+    """Gamma's error against the ring resistance, and what it is made of, in percent.
+
+    The MOS count goes as R C_mos (1 + alpha), so
+
+        gamma / (R/R_nom) = (C_mos/C_mos_nom) ((1 + alpha)/(1 + alpha_nom)) (count/cycles)
+
+    with the last factor the count's quantization. The resistor bank at
+    rcode(gamma, target) then stands at (R/R_nom) target / code of its typical
+    value, less its switch's change.
+    """
+    for name, value in (("cycles_mos", cycles_mos), ("count_mos", count_mos), ("mos_nom", mos_nom),
+                        ("c_mos_ratio", c_mos_ratio), ("r_ratio", r_ratio)):
+        _finite(name, value)
+        if value <= 0:
+            raise ModelError(f"{name} must be positive, not {value}")
+    gamma = count_mos / mos_nom
+    total = gamma / r_ratio
+    quantization = count_mos / cycles_mos
+    alpha = total / (c_mos_ratio * quantization)
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore", RuntimeWarning)
+        code = kurtau.rcode(gamma, target)
+    rounding = target * gamma / code
+    return {"gamma_err_pct": 100 * (total - 1), "gamma_ref_pct": 100 * (c_mos_ratio - 1),
+            "gamma_alpha_pct": 100 * (alpha - 1), "gamma_count_pct": 100 * (quantization - 1),
+            "rcode_round_pct": 100 * (rounding - 1), "rbank_expected_pct": 100 * (rounding / total - 1)}
+
+
 def worst(values):
     """The value of largest magnitude; the first of equal magnitudes."""
     values = list(values)

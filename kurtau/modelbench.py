@@ -143,7 +143,7 @@ def read_noise(columns):
 
 def transistor_counts(columns, supply):
     """Counts, counted windows and clock phase of the module run."""
-    figures = post.module_figures(columns, supply, post.nominals(), post.bank_capacitances(columns))
+    figures = post.run_figures(columns, supply, post.nominals())
     windows = post.counted_windows(columns, supply)
     period = 1 / model.CLOCK_HZ
     phase = (windows["switch"] - CLOCK_TO_OUTPUT) % period
@@ -214,6 +214,13 @@ def figures(readings):
               "codes_err_pct": model.worst(errors),
               "ota_gbw_mhz": min(otas[loop].gbw_hz for loop in ("q1m", "q1c", "q2m", "q2c")) / 1e6,
               "inv_gbw_mhz": otas["q3"].gbw_hz / 1e6}
+    if nominals["r_ring"] is None:
+        raise BenchError("the firmware constants hold no typical ring resistance (make nominal)")
+    terms = model.gamma_terms(counts["cycles_mos"], counts["count_mos"], nominals["mos"], c_mos_ratio,
+                              1e3 * counts["r_ring_kohm"] / nominals["r_ring"])
+    found |= terms | {"rbank_switch_pct": counts["rbank_share_pct"], "rbank_err_pct": counts["rbank_err_pct"],
+                      "rbank_rest_pct": 100 * ((1 + counts["rbank_err_pct"] / 100)
+                                               / (1 + terms["rbank_expected_pct"] / 100) - 1)}
     record |= {"c_mos_ratio": c_mos_ratio, "c_rep_ratio": c_rep_ratio, "nominals": nominals,
                "count_mos": int(counts["count_mos"]), "count_mim": int(counts["count_mim"])}
     return found, record

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 import kurtau
-from kurtau import bank, measure, nominal
+from kurtau import bank, measure, nominal, rbank
 
 CLOCK_HZ = 32e6
 OSCILLATION_HZ = 500e3
@@ -94,7 +94,7 @@ def module_figures(columns, supply, nominals, bank_runs):
     figures["count_ratio"] = count_mos / count_mim if count_mim else NAN
 
     # Firmware arithmetic against the ac capacitances
-    if None in nominals.values() or not count_mos or not count_mim:
+    if any(nominals.get(name) is None for name in ("mos", "mim", "c_mos", "c_rep", "c_bank")) or not count_mos or not count_mim:
         return figures
     offsets = (figures["cycles_mos"] - nominals["mos"], figures["cycles_mim"] - nominals["mim"])
     figures["nominal_offset_counts"] = max(offsets, key=abs)
@@ -128,6 +128,69 @@ def bank_capacitances(columns):
     return values
 
 
+def bank_states(columns, name):
+    """Mean of a probe current over the last BANK_WINDOW s of each bank state, in A."""
+    time = measure.column(columns, "time")
+    current = measure.column(columns, name)
+    return [measure.mean(time, current, (state + 1) * BANK_STATE - BANK_WINDOW, (state + 1) * BANK_STATE)
+            for state in range(1 + bank.BITS)]
+
+
+def rbank_conductances(columns):
+    """The separate resistor bank's DC conductances in uS: code 0, then bits 0 to 6 alone."""
+    values = [1e6 * current / PROBE_VOLTS for current in bank_states(columns, "i(vrb)")]
+    if not all(value > 0 for value in values[1:]):
+        raise measure.MeasureError(f"a resistor bank state does not conduct: {values}")
+    return values
+
+
+def ring_resistance(columns):
+    """The separate ring resistor's DC resistance in Ohm, over the bank's whole sequence."""
+    time = measure.column(columns, "time")
+    current = measure.mean(time, measure.column(columns, "i(vgb)"), BANK_STATE - BANK_WINDOW, (1 + bank.BITS) * BANK_STATE)
+    if not current > 0:
+        raise measure.MeasureError(f"the ring resistor carries {current} A")
+    return PROBE_VOLTS / current
+
+
+def rbank_share(columns):
+    """The switch segment's share of bit 6's first leg, in percent, while bit 6 is on alone."""
+    time = measure.column(columns, "time")
+    stop = (1 + bank.BITS) * BANK_STATE
+    across = measure.mean(time, measure.column(columns, "v(ra)") - measure.column(columns, "v(rb)"), stop - BANK_WINDOW, stop)
+    switch = measure.mean(time, measure.column(columns, "v(xrbank.p6_0)") - measure.column(columns, "v(rb)"),
+                          stop - BANK_WINDOW, stop)
+    if not across > 0:
+        raise measure.MeasureError(f"the resistor bank has {across} V across it")
+    return 100 * switch / across
+
+
+def resistor_figures(figures, nominals, conductances, ring_ohm):
+    """The resistor benchmark's figures from the module figures and the separate banks.
+
+    gamma = mos/mos_nom sets the resistor bank's code, whose resistance is held
+    to the typical bank at code 64, and with the MIM bank at the run's own code
+    M to the typical time constant.
+    """
+    found = {"r_rbank64_ohm": 1e6 * rbank.resistance(conductances[0], conductances[1:], TARGET_CODE),
+             "r_ring_kohm": ring_ohm / 1e3}
+    names = ("gamma", "rcode", "r_rbank_ohm", "rbank_err_pct", "rc_err_pct", "gamma_err_pct")
+    found |= dict.fromkeys(names, NAN)
+    count_mos = figures["count_mos"]
+    wanted = ("mos", "r_rbank", "r_ring", "c_bank")
+    if any(nominals.get(name) is None for name in wanted) or not count_mos > 0 or not figures["c_bank_pf"] > 0:
+        return found
+    gamma = kurtau.gamma(count_mos, nominals["mos"])
+    code = kurtau.rcode(gamma, TARGET_CODE)
+    resistance = 1e6 * rbank.resistance(conductances[0], conductances[1:], code)
+    held = resistance / nominals["r_rbank"]
+    found |= {"gamma": gamma, "rcode": code, "r_rbank_ohm": resistance,
+              "rbank_err_pct": 100 * (held - 1),
+              "rc_err_pct": 100 * (held * figures["c_bank_pf"] / nominals["c_bank"] - 1),
+              "gamma_err_pct": 100 * (gamma / (ring_ohm / nominals["r_ring"]) - 1)}
+    return found
+
+
 def counted_windows(columns, supply):
     """Comparator edges that start and end each count, the path switch and VALID, in seconds."""
     time = measure.column(columns, "time")
@@ -149,12 +212,20 @@ def counted_windows(columns, supply):
 
 def nominals():
     return {"mos": nominal.MOS_NOM, "mim": nominal.MIM_NOM, "c_mos": nominal.C_MOS_NOM_PF, "c_rep": nominal.C_REP_NOM_PF,
-            "c_bank": getattr(nominal, "C_BANK_NOM_PF", None)}
+            "c_bank": getattr(nominal, "C_BANK_NOM_PF", None), "r_rbank": getattr(nominal, "R_RBANK_NOM_OHM", None),
+            "r_ring": getattr(nominal, "R_RING_NOM_OHM", None)}
+
+
+def run_figures(columns, supply, constants):
+    """Every figure of one module run: the module's, then the resistor benchmark's."""
+    figures = module_figures(columns, supply, constants, bank_capacitances(columns))
+    figures |= resistor_figures(figures, constants, rbank_conductances(columns), ring_resistance(columns))
+    figures["rbank_share_pct"] = rbank_share(columns)
+    return figures
 
 
 def module(folder):
-    columns = measure.read_wrdata(folder / "module.dat")
-    return module_figures(columns, _supply(), nominals(), bank_capacitances(columns))
+    return run_figures(measure.read_wrdata(folder / "module.dat"), _supply(), nominals())
 
 
 # ------------------------------------------------------------------------------

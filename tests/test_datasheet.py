@@ -66,3 +66,38 @@ def test_bank_figures_of_a_missing_run_fail(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "BANK_RUN", tmp_path)
     with pytest.raises((datasheet.DatasheetError, datasheet.measure.MeasureError)):
         datasheet.bank_figures("tt")
+
+
+CROSSING = ("module x2_ss_162_70_low: count_mos=432, gamma=0.8356, rcode=53, code=72, r_rbank_ohm=662.1, "
+            "rbank_err_pct=2.84, rc_err_pct=1.9, gamma_err_pct=-3.1, lambda=none")
+
+
+def test_crossing_record_is_read_by_corner(tmp_path):
+    record = tmp_path / "crossings.txt"
+    record.write_text("A header line: not a run\n\n" + CROSSING + "\nrow rbank, met on the schematic: 2.84\n")
+    found = datasheet.crossing_figures(record)
+    assert list(found) == ["x2_ss_162_70_low"]
+    assert found["x2_ss_162_70_low"]["rbank_err_pct"] == pytest.approx(2.84)
+    assert found["x2_ss_162_70_low"]["rcode"] == 53
+
+
+def test_crossing_record_without_resistor_figures_or_runs_fails(tmp_path):
+    record = tmp_path / "crossings.txt"
+    record.write_text(CROSSING.replace("rc_err_pct=1.9, ", "") + "\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.crossing_figures(record)
+    record.write_text("nothing was run\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.crossing_figures(record)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.crossing_figures(tmp_path / "absent.txt")
+
+
+def test_resistor_table_spreads_the_samples_in_either_order():
+    figures = {"tt": {"gamma": 1.0, "gamma_err_pct": 0.0, "rcode": 64, "code": 64, "rbank_err_pct": 0.01,
+                      "rc_err_pct": 0.02}}
+    for samples in ([0.4, -0.7, 0.1], [0.1, 0.4, -0.7]):
+        values = {"rbank_mismatch": [(f"tt sample {k}", value) for k, value in enumerate(samples)]}
+        text = datasheet.resistor_table(figures, values, {})
+        assert "-0.70 to +0.40" in text
+        assert "not run" in text

@@ -252,3 +252,36 @@ def test_transistor_counts_that_the_edges_cannot_give_fail():
         columns[f"v(cm{bit})"] = columns["v(valid)"] * ((511 >> bit) & 1)
     with pytest.raises(modelbench.BenchError):
         modelbench.transistor_counts(columns, 1.8)
+
+
+# ------------------------------------------------------------------------------
+# Resistor benchmark terms
+# ------------------------------------------------------------------------------
+
+def test_gamma_terms_at_the_slow_hot_low_r_crossing():
+    # count 432 against 517 is gamma 0.8356, code 53, against a ring at 0.866 of typical
+    terms = model.gamma_terms(432.4, 432, 517, 0.985, 0.866)
+    assert terms["gamma_err_pct"] == pytest.approx(100 * (432 / 517 / 0.866 - 1))
+    assert terms["gamma_ref_pct"] == pytest.approx(-1.5)
+    assert terms["gamma_count_pct"] == pytest.approx(100 * (432 / 432.4 - 1))
+    assert terms["rcode_round_pct"] == pytest.approx(100 * (64 * 432 / 517 / 53 - 1))
+    assert terms["rbank_expected_pct"] == pytest.approx(4.574, abs=2e-3)
+    product = (1 + terms["gamma_ref_pct"] / 100) * (1 + terms["gamma_alpha_pct"] / 100) * (1 + terms["gamma_count_pct"] / 100)
+    assert product == pytest.approx(1 + terms["gamma_err_pct"] / 100)
+
+
+def test_gamma_terms_change_sign_with_the_corner():
+    fast = model.gamma_terms(583.2, 583, 517, 1.01, 1.15)
+    slow = model.gamma_terms(583.2, 583, 517, 1.01, 1.10)
+    assert fast["gamma_err_pct"] < -1.9 and slow["gamma_err_pct"] > 2.5
+    assert fast["rbank_expected_pct"] > 1.9 and slow["rbank_expected_pct"] < -2.2
+    assert fast["gamma_alpha_pct"] == pytest.approx(100 * (583 / 517 / 1.15 / 1.01 / (583 / 583.2) - 1))
+
+
+@pytest.mark.parametrize("field", range(5))
+@pytest.mark.parametrize("value", [0, -1.0, math.nan, math.inf, None])
+def test_gamma_terms_reject_bad_input(field, value):
+    arguments = [432.4, 432, 517, 0.985, 0.866]
+    arguments[field] = value
+    with pytest.raises(model.ModelError):
+        model.gamma_terms(*arguments)

@@ -66,7 +66,7 @@ def waveforms(mos_period, mim_period, capacitances=(3.3, 3.3), discarded=2, vali
     for bit in range(10):
         columns[f"v(cm{bit})"] = step(done) * ((count_mos >> bit) & 1)
         columns[f"v(cn{bit})"] = step(done) * ((count_mim >> bit) & 1)
-    return bank_current(columns, ideal_bank(capacitances[1]))
+    return bank_current(columns, ideal_bank(capacitances[1])) | rbank_current(rbank_states())
 
 
 def test_typical_run():
@@ -250,3 +250,111 @@ def test_nominal_offset_takes_the_larger_count_offset():
     high = post.module_figures(waveforms(2e-6, 2e-6), VDD, NOMINALS | {"mos": 510.6, "mim": 512.3}, ideal_bank(3.3))
     assert low["nominal_offset_counts"] == pytest.approx(0.8, abs=1e-3)
     assert high["nominal_offset_counts"] == pytest.approx(1.4, abs=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Separate resistor bank and ring resistor
+# ------------------------------------------------------------------------------
+
+LEG_US = 50.0
+
+
+def rbank_states(scale=1.0, g0=0.001):
+    """The resistor bank's states, code 0 and then each bit alone, in uS, for legs of 20 kOhm x scale."""
+    return [g0] + [g0 + 2 ** bit * LEG_US / scale for bit in range(7)]
+
+
+def rbank_current(states, ring_ohm=92.5e3, share_pct=0.2):
+    """The resistor bank's and the ring resistor's probes, with bit 6's switch at share_pct while it is on."""
+    time = np.arange(0, 72e-6 + 1e-9, 5e-9)
+    index = np.clip(((time - 10e-9) // 9e-6).astype(int), 0, 7)
+    # a settling tail at the start of each state, outside the read window
+    since = time - 9e-6 * index
+    tail = 1 + 0.5 * np.exp(-since / 50e-9)
+    common = 0.556 * VDD
+    switch = np.where(index == 7, share_pct / 100 * 10e-3, 5e-3)
+    return {"time": time, "i(vrb)": 10e-3 * 1e-6 * np.array(states)[index] * tail,
+            "i(vgb)": 10e-3 / ring_ohm + 0 * time, "v(ra)": common + 10e-3 + 0 * time, "v(rb)": common + 0 * time,
+            "v(xrbank.p6_0)": common + switch}
+
+
+RESISTOR_NOMINALS = {"mos": 512.0, "r_rbank": 20e3 / 64, "r_ring": 92.5e3, "c_bank": 3.3}
+
+
+def test_rbank_states_read_back_in_their_own_windows():
+    states = rbank_states()
+    assert post.rbank_conductances(rbank_current(states)) == pytest.approx(states, rel=1e-6)
+    assert post.rbank_conductances(rbank_current(states[::-1])) == pytest.approx(states[::-1], rel=1e-6)
+
+
+def test_switch_share_read_while_bit_6_is_on_alone():
+    assert post.rbank_share(rbank_current(rbank_states(), share_pct=0.26)) == pytest.approx(0.26, rel=1e-9)
+    columns = rbank_current(rbank_states())
+    columns["v(ra)"] = columns["v(rb)"]
+    with pytest.raises(measure.MeasureError):
+        post.rbank_share(columns)
+    del columns["v(xrbank.p6_0)"]
+    with pytest.raises(measure.MeasureError):
+        post.rbank_share(columns)
+
+
+def test_ring_resistance_known_answer():
+    assert post.ring_resistance(rbank_current(rbank_states(), 101.75e3)) == pytest.approx(101.75e3, rel=1e-9)
+
+
+def test_rbank_without_its_current_fails():
+    columns = rbank_current(rbank_states())
+    del columns["i(vrb)"]
+    with pytest.raises(measure.MeasureError):
+        post.rbank_conductances(columns)
+
+
+def test_rbank_state_that_does_not_conduct_fails():
+    states = rbank_states()
+    states[4] = 0.0
+    with pytest.raises(measure.MeasureError):
+        post.rbank_conductances(rbank_current(states))
+
+
+def test_ring_resistor_without_current_fails():
+    columns = rbank_current(rbank_states())
+    columns["i(vgb)"] = -columns["i(vgb)"]
+    with pytest.raises(measure.MeasureError):
+        post.ring_resistance(columns)
+    del columns["i(vgb)"]
+    with pytest.raises(measure.MeasureError):
+        post.ring_resistance(columns)
+
+
+def test_high_resistance_raises_the_code():
+    # count 563 against 512 gives gamma 1.0996 and code 70; legs 10% high give
+    # 64 x 1.1 / 70 of the typical bank
+    figures = {"count_mos": 563, "c_bank_pf": 3.3 * 0.99}
+    found = post.resistor_figures(figures, RESISTOR_NOMINALS, rbank_states(1.1), 1.1 * 92.5e3)
+    assert found["gamma"] == pytest.approx(563 / 512)
+    assert found["rcode"] == 70
+    assert found["r_rbank_ohm"] == pytest.approx(1.1 * 20e3 / 70, rel=1e-4)
+    assert found["rbank_err_pct"] == pytest.approx(100 * (64 * 1.1 / 70 - 1), abs=2e-3)
+    assert found["rc_err_pct"] == pytest.approx(100 * (64 * 1.1 / 70 * 0.99 - 1), abs=2e-3)
+    assert found["gamma_err_pct"] == pytest.approx(100 * (563 / 512 / 1.1 - 1))
+    assert found["r_rbank64_ohm"] == pytest.approx(1.1 * 20e3 / 64, rel=1e-4)
+    assert found["r_ring_kohm"] == pytest.approx(101.75)
+
+
+def test_low_resistance_lowers_the_code():
+    # count 460 gives 57.5, which rounds up to 58
+    figures = {"count_mos": 460, "c_bank_pf": 3.3}
+    found = post.resistor_figures(figures, RESISTOR_NOMINALS, rbank_states(0.9), 0.9 * 92.5e3)
+    assert found["rcode"] == 58
+    assert found["rbank_err_pct"] == pytest.approx(100 * (64 * 0.9 / 58 - 1), abs=2e-3)
+    assert found["rbank_err_pct"] < -0.6
+    assert found["gamma_err_pct"] == pytest.approx(100 * (460 / 512 / 0.9 - 1))
+
+
+def test_resistor_figures_without_constants_or_counts_are_nan():
+    figures = {"count_mos": 563, "c_bank_pf": 3.3}
+    found = post.resistor_figures(figures, RESISTOR_NOMINALS | {"r_rbank": None}, rbank_states(), 92.5e3)
+    assert math.isnan(found["rbank_err_pct"]) and math.isnan(found["rc_err_pct"])
+    assert found["r_rbank64_ohm"] == pytest.approx(20e3 / 64, rel=1e-4)
+    found = post.resistor_figures({"count_mos": math.nan, "c_bank_pf": 3.3}, RESISTOR_NOMINALS, rbank_states(), 92.5e3)
+    assert math.isnan(found["rcode"])

@@ -21,11 +21,16 @@ CORE_RUN = ROOT / "build" / "signoff" / "kurtau_core"
 BANK_RUN = ROOT / "build" / "signoff" / "kurtau_bank"
 BANK_CORNERS = ("tt", "ss_cold", "ff_hot")
 BANK_RUN_NAME = "signoff run signoff/kurtau_bank.toml"
+RBANK_RUN = ROOT / "build" / "signoff" / "kurtau_rbank"
+RBANK_CORNERS = ("tt", "ss_cold", "ff_hot", "ss_hot_low_r")
+RBANK_RUN_NAME = "signoff run signoff/kurtau_rbank.toml"
+RBANK_CROSSINGS = ROOT / "doc" / "records" / "crossings_rbank.txt"
 CORNERS = ("tt", "ss_cold", "ff_hot", "ss_cold_low_rc")
 RUN_NAME = "signoff run signoff/kurtau.toml"
 CORE_RUN_NAME = "signoff run signoff/kurtau_core.toml"
 
-SOURCES = {"module": "extracted core", "extracted": "extracted core", "startup": "extracted core",
+SOURCES = {"module": "extracted core and banks", "extracted": "extracted core and banks", "startup": "extracted core",
+           "bank": "extracted bank", "rbank": "extracted resistor bank",
            "stability": "extracted core", "powerdown": "extracted core", "model": "model",
            "logic": "RTL in Icarus", "flow": "routed sequencer", "core": "extracted layout"}
 
@@ -66,7 +71,8 @@ def values_of(path):
 def corner_figures(corner):
     folder = RUN / "spec" / "module" / corner
     figures = measure.read_run(folder)
-    for name in ("count_mos", "count_mim", "track_err_pct", "lambda", "code", "t_valid_us"):
+    for name in ("count_mos", "count_mim", "track_err_pct", "lambda", "code", "t_valid_us", "gamma", "rcode",
+                 "rbank_err_pct", "rc_err_pct", "gamma_err_pct"):
         if name not in figures:
             raise DatasheetError(f"{folder} printed no {name}")
     return figures
@@ -84,6 +90,56 @@ def bank_figures(corner):
     if codes.size != 128 or any(codes != range(128)):
         raise DatasheetError(f"{folder / 'bank.dat'} does not hold codes 0 to 127 in order")
     return figures | {"c127_ff": float(measure.column(table, "c_ff")[127])}
+
+
+def rbank_figures(corner):
+    """The resistor bank testbench's figures at one corner."""
+    folder = RBANK_RUN / "spec" / "rbank" / corner
+    figures = measure.read_run(folder)
+    for name in ("dnl_lsb", "inl_lsb", "lsb_us", "r64_ohm", "share_pct", "superposition_lsb"):
+        if name not in figures:
+            raise DatasheetError(f"{folder} printed no {name}")
+    return figures
+
+
+TERMS = ("gamma_err_pct", "gamma_ref_pct", "gamma_alpha_pct", "gamma_count_pct", "rcode_round_pct", "rbank_switch_pct",
+         "rbank_rest_pct", "rbank_err_pct")
+
+
+def model_terms(corner):
+    """The model testbench's terms of gamma's error at one corner."""
+    folder = RUN / "spec" / "model" / corner
+    figures = measure.read_run(folder)
+    missing = [name for name in TERMS if name not in figures]
+    if missing:
+        raise DatasheetError(f"{folder} printed no {', '.join(missing)}")
+    return figures
+
+
+def crossing_figures(path):
+    """The module figures of each crossing in a record of signoff sim, by corner."""
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    found = {}
+    for line in path.read_text().splitlines():
+        if not line.startswith("module ") or ": " not in line:
+            continue
+        corner, printed = line[len("module "):].split(": ", 1)
+        figures = {}
+        for item in printed.split(", "):
+            name, _, value = item.partition("=")
+            try:
+                figures[name] = float(value)
+            except ValueError:
+                figures[name] = float("nan")
+        found[corner] = figures
+    wanted = ("gamma", "rcode", "rbank_err_pct", "rc_err_pct", "gamma_err_pct")
+    for corner, figures in found.items():
+        if any(name not in figures for name in wanted):
+            raise DatasheetError(f"{path}: the run at {corner} printed no resistor figures")
+    if not found:
+        raise DatasheetError(f"{path} holds no module run")
+    return found
 
 
 # ------------------------------------------------------------------------------
@@ -151,6 +207,42 @@ def bank_table(figures):
     return list_table([12, 10, 9, 10, 10, 10, 9, 9, 12],
                       ["Corner", "C(0) (fF)", "LSB (fF)", "C(64) (pF)", "C(127) (pF)", "P(64) (fF)", "DNL (LSB)",
                        "INL (LSB)", "superposition (fF)"], lines)
+
+
+def rbank_table(figures):
+    lines = [[corner, f"{f['r64_ohm']:.1f}", f"{f['lsb_us']:.2f}", f"{f['share_pct']:.3f}", f"{f['dnl_lsb']:+.4f}",
+              f"{f['inl_lsb']:+.4f}", f"{f['superposition_lsb']:.1e}"] for corner, f in figures.items()]
+    return list_table([14, 12, 10, 10, 10, 10, 14],
+                      ["Corner", "R(64) (Ohm)", "LSB (uS)", "switch (%)", "DNL (LSB)", "INL (LSB)",
+                       "superposition (LSB)"], lines)
+
+
+def resistor_table(figures, values, crossings):
+    """gamma, the codes and both errors at each corner, the mismatch spread, and the crossings."""
+    lines = []
+    for corner, f in figures.items():
+        spread = []
+        for row in ("rbank_mismatch", "rc_mismatch"):
+            samples = [value for where, value in values.get(row, []) if where.startswith(f"{corner} sample")]
+            spread.append(f"{min(samples):+.2f} to {max(samples):+.2f}" if samples else "not run")
+        lines.append([corner, f"{f['gamma']:.4f}", f"{f['gamma_err_pct']:+.2f}", f"{f['rcode']:.0f}", f"{f['code']:.0f}",
+                      f"{f['rbank_err_pct']:+.2f}", spread[0], f"{f['rc_err_pct']:+.2f}", spread[1]])
+    for corner, f in crossings.items():
+        if corner in figures:
+            continue
+        lines.append([f"{corner} (crossing)", f"{f['gamma']:.4f}", f"{f['gamma_err_pct']:+.2f}", f"{f['rcode']:.0f}",
+                      f"{f['code']:.0f}", f"{f['rbank_err_pct']:+.2f}", "not run", f"{f['rc_err_pct']:+.2f}", "not run"])
+    return list_table([20, 9, 10, 8, 8, 10, 14, 10, 14],
+                      ["Corner", "gamma", "gamma vs R (%)", "R code", "C code", "R bank (%)", "R bank, mismatch (%)",
+                       "RC (%)", "RC, mismatch (%)"], lines)
+
+
+def terms_table(terms):
+    lines = [[corner] + [f"{f[name]:+.2f}" if name != "rbank_switch_pct" else f"{f[name]:.3f}" for name in TERMS]
+             for corner, f in terms.items()]
+    return list_table([16, 10, 10, 10, 10, 10, 10, 10, 10],
+                      ["Corner", "gamma vs R", "reference", "alpha", "count", "rounding", "switch", "rest", "R bank"],
+                      lines)
 
 
 def bank_ratio(figures):
@@ -229,9 +321,12 @@ def corner_plot(figures, values, target):
 # Document
 # ------------------------------------------------------------------------------
 
-def document(rows, values, core_values, figures, model_lines, current, banks):
+def document(rows, values, core_values, figures, model_lines, current, banks, rbanks, crossings, terms):
     core = core_values["path_capacitance_ratio"][0][1]
     return TEMPLATE.format(
+        rbank_run=RBANK_RUN_NAME, rbank_table=rbank_table(rbanks), r_rbank=nominal.R_RBANK_NOM_OHM,
+        r_ring=nominal.R_RING_NOM_OHM / 1e3, resistor_table=resistor_table(figures, values, crossings),
+        crossings_record=RBANK_CROSSINGS.relative_to(ROOT), terms_table=terms_table(terms),
         bank_run=BANK_RUN_NAME, bank_table=bank_table(banks), bank_ratio=bank_ratio(figures),
         c_bank=nominal.C_BANK_NOM_PF,
         run=RUN_NAME, core_run=CORE_RUN_NAME,
@@ -253,10 +348,18 @@ def main():
         current = logic_current(values, figures)
         model_lines = model_summary()
         banks = {corner: bank_figures(corner) for corner in BANK_CORNERS}
+        rbanks = {corner: rbank_figures(corner) for corner in RBANK_CORNERS}
+        crossings = crossing_figures(RBANK_CROSSINGS)
+        terms = {corner: model_terms(corner) for corner in CORNERS}
+        bank_values = values_of(BANK_RUN / "spec" / "values.csv")
+        bank_rows = rows_of(ROOT / "signoff" / "kurtau_bank.toml")
+        rbank_values = values_of(RBANK_RUN / "spec" / "values.csv")
+        rbank_rows = rows_of(ROOT / "signoff" / "kurtau_rbank.toml")
     except (DatasheetError, measure.MeasureError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
-    text = document(rows + core_rows, values | core_values, core_values, figures, model_lines, current, banks)
+    text = document(rows + core_rows + bank_rows + rbank_rows, values | core_values | bank_values | rbank_values,
+                    core_values, figures, model_lines, current, banks, rbanks, crossings, terms)
     (ROOT / "doc" / "datasheet.rst").write_text(text)
     corner_plot(figures, values, ROOT / "doc" / "corners.png")
     done = subprocess.run([sys.executable, str(ROOT / "tools" / "plot_typ.py"), str(RUN / "spec" / "module" / "tt"),
@@ -534,6 +637,12 @@ from the typical module run on the extracted core.
    * - C_rep_nom
      - {c_rep} pF
      - ac capacitance of one replica at 500 kHz, tt
+   * - C_bank_nom
+     - {c_bank:.5f} pF
+     - MIM bank at code 64 with its off bits, 500 kHz, tt
+   * - R_rbank_nom
+     - {r_rbank:.3f} Ohm
+     - resistor bank at code 64, DC, tt
 
 At the low-capacitance corners lambda is about 1.17, so target codes above
 108 call for codes beyond 127 and saturate.
@@ -577,6 +686,15 @@ of dummy units on vss and its switches and drivers in a strip below.
 
 .. image:: bank_layout.png
    :alt: kurtau_bank layout
+
+The front end's resistor bank, kurtau_rbank, is drawn by
+``layout/kurtau_rbank.tcl`` from the ring's own res_high_po unit, with its
+legs in common centroid over four rows, dummy units at the row ends, and each
+pair of legs' switch segment below its row. ``{rbank_run}`` found no DRC
+violation and an LVS match.
+
+.. image:: rbank_layout.png
+   :alt: kurtau_rbank layout
 
 11. MIM bank
 ------------
@@ -627,6 +745,87 @@ against the typical bank at code 64 with its off bits, {c_bank:.5f} pF from
 ``make nominal``. The bank at code 64 less its estimated off bits, over the
 separate schematic replica, is {bank_ratio}. The rest is the bank's wiring and
 the residual metal 4 over its plates.
+
+12. Resistor benchmark
+----------------------
+
+The MOS count alone benchmarks the resistors. The MOS reference moves little
+with process and temperature, so gamma = mos/mos_nom stands for R/R_nom of the
+ring's res_high_po (Lee, On-chip Benchmarking and Calibration without External
+References, Section 3.3), and a parallel resistor bank whose code is scaled by
+gamma holds its typical resistance (Section 3.4).
+
+::
+
+   gamma = mos / mos_nom        code_R = round(gamma 64)
+
+code_R rounds half up and saturates at 127 with a warning (kurtau.gamma and
+kurtau.rcode, which reject a gamma that is not finite and positive and a
+target outside 1 to 127). The product of the resistor bank at code_R and the
+MIM bank at M = round(lambda 64) is the front end's anti-alias time constant.
+The MOS reference's own spread enters lambda and gamma with opposite signs,
+so it cancels in that product.
+
+kurtau_rbank holds 127 legs of four of the ring's 1.41 um x 43.45 um units in
+series. Bit k switches 2^k legs, in pairs behind one-finger pfet_01v8_lvt
+segments of 288 um with their n-well on b, so every pair with its segment is
+the same cell. The segments keep the switch below 0.3% of a leg at slow
+transistors, 1.62 V and 70 C with low R, where the common mode leaves 0.9 V
+of gate drive. Its pins are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 60
+
+   * - Pin
+     - Direction
+     - Function
+   * - a
+     - analog
+     - common end of the legs
+   * - b
+     - analog
+     - common source of the switch segments and their n-well
+   * - b0 to b6
+     - input
+     - code lines, high for on, full-swing logic levels
+   * - vdd, vss
+     - supply
+     - supply of the gate drivers, substrate
+
+The bank is linear in its conductance. The table gives the extracted bank
+with a and b at 0.556 vdd and 10 mV across, from the resistor bank testbench
+at every code of ``{rbank_run}``. The switch column is the segment's share
+of its leg's voltage at code 127, the larger of bits 0 and 6, and the
+superposition column the largest difference between the conductance measured
+at each code and the sum of code 0 and its single bits. The limits are
+0.5 LSB on DNL and 0.3% on the switch.
+
+{rbank_table}
+The module testbench holds a separate extracted kurtau_rbank on the MIM
+bank's code lines, measures its DC conductance at code 0 and with each bit
+alone inside the transient, and superposes them at code_R. It also measures
+nine of the ring's units in series, so that gamma can be set against the
+resistance that it stands for. The resistor bank is held to
+R_rbank_nom = {r_rbank:.3f} Ohm and the time constant to the typical product,
+with the ring resistor at {r_ring:.3f} kOhm at tt (``make nominal``). The table
+gives the figures at each corner of ``{run}`` with nominal devices, the
+spread of its mismatch samples, and the crossings recorded outside CI in
+``{crossings_record}``. The limits are 6% on the resistor bank and 5% on the
+time constant.
+
+{resistor_table}
+The model testbench splits gamma's error against the ring resistor at each
+corner into its terms, from the same corner's module run: the MOS
+reference's own spread Cmos/Cmos_nom, the change of the ring's period factor
+(1 + alpha) from OTA bandwidth, switches and comparator, and the count's
+quantization. The resistor bank at code_R then adds the rounding of the code
+and its switch, whose share of a leg the switch column gives at the corner.
+The rest is the resistor bank against the ring resistor beyond these terms
+(the switch's change from tt, mismatch and wiring). All figures are in
+percent, from ``{run}``.
+
+{terms_table}
 """
 
 
