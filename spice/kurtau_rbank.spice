@@ -535,6 +535,33 @@ xr6_63c m6_63b m6_63c vss sky130_fd_pr__res_high_po w=1.41 l=43.45
 xr6_63d m6_63c p6_31 vss sky130_fd_pr__res_high_po w=1.41 l=43.45
 
 * ------------------------------------------------------------------------------
+* Dummies
+* ------------------------------------------------------------------------------
+* Two units at each end of every row of the layout, and four in the free half
+* of bit 0's slot, with every terminal on vss.
+
+xd0  vss vss vss sky130_fd_pr__res_high_po w=1.41 l=43.45
+xd1  vss vss vss sky130_fd_pr__res_high_po w=1.41 l=43.45
+xd2  vss vss vss sky130_fd_pr__res_high_po w=1.41 l=43.45
+xd3  vss vss vss sky130_fd_pr__res_high_po w=1.41 l=43.45
+xd4  vss vss vss sky130_fd_pr__res_high_po w=1.41 l=43.45
+xd5  vss vss vss sky130_fd_pr__res_high_po w=1.41 l=43.45
+xd6  vss vss vss sky130_fd_pr__res_high_po w=1.41 l=43.45
+xd7  vss vss vss sky130_fd_pr__res_high_po w=1.41 l=43.45
+xd8  vss vss vss sky130_fd_pr__res_high_po w=1.41 l=43.45
+xd9  vss vss vss sky130_fd_pr__res_high_po w=1.41 l=43.45
+xd10 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=43.45
+xd11 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=43.45
+xd12 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=43.45
+xd13 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=43.45
+xd14 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=43.45
+xd15 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=43.45
+xd16 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=43.45
+xd17 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=43.45
+xd18 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=43.45
+xd19 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=43.45
+
+* ------------------------------------------------------------------------------
 * Switch segments
 * ------------------------------------------------------------------------------
 * Bit k's switch is split into one segment a pair of legs (bit 0's into one
