@@ -44,7 +44,7 @@ proc unitx {u} { expr {($u - 65.5) * $::unit} }
 proc on10 {v} { expr {round($v * 100.0) / 100.0} }
 proc rowy {r} { expr {$r * $::row_pitch} }
 proc bus_bottom {r} { expr {[rowy $r] - 21.8 - $::a_wide} }
-proc fingery {r f} { expr {[bus_bottom $r] - 3.5 - $f * $::pitch} }
+proc fingery {r f} { expr {[bus_bottom $r] - 4.5 - $f * $::pitch} }
 proc gatex {bit} { expr {-147.0 - $bit} }
 
 set a_left   -180.0
@@ -62,9 +62,9 @@ set stack_end 144.0
 # length, so the drain and the source carry metal 2 straps from end to end,
 # and the source rises to the b plane at every slot boundary. Contacts all
 # round each guard ring and unbroken via rows on the straps made extraction
-# four times as slow, so the ring is contacted at its right end, where the
-# source joins it, plus a tap every 10 um, and the straps take a via every
-# 2 um. The gate leaves at the left end.
+# nearly four times as slow, so the ring is contacted at its right end, where
+# the source joins it, plus a tap every 10 um, and the straps take a via
+# every 2 um. The gate leaves at the left end.
 
 proc segment {name w r f bit} {
     set y [fingery $r $f]
@@ -117,7 +117,9 @@ proc dummy {r u} {
 }
 
 proc a_end {r u} {
-    stack [on10 [unitx $u]] [on10 [expr {[rowy $r] - $::pad}]] m1 m4
+    foreach dy {-0.45 0.45} {
+        stack [on10 [unitx $u]] [on10 [expr {[rowy $r] - $::pad + $dy}]] m1 m4
+    }
 }
 
 set params {w 1.41 l 43.45 nx 132 guard 1 viagt 100 viagb 100}
@@ -150,14 +152,17 @@ for {set r 0} {$r < 4} {incr r} {
             a_end $r [expr {$first + 7}]
         }
 
-        # p drops on metal 2 under the a bus, then metal 3 over the stack
+        # p drops on metal 2 under the a bus, then metal 3 over the stack,
+        # two cuts at every via
         set x [on10 [unitx [expr {$first + 3}]]]
         set turn [expr {[bus_bottom $r] - 0.7}]
-        via via1 $x [expr {$ry - $pad}]
-        vwire m2 $x [expr {$ry - $pad}] $turn 0.3
-        stack $x $turn m2 m3
-        vwire m3 $x $turn [expr {[fingery $r $s] + 1.125}] 0.4
-        stack $x [expr {[fingery $r $s] + 1.125}] m2 m3
+        set drain [fingery $r $s]
+        foreach dy {-0.45 0.45} { via via1 $x [on10 [expr {$ry - $pad + $dy}]] }
+        vwire m2 $x [expr {$ry - $pad + 0.6}] [expr {$turn - 1.0}] 0.6
+        vwire m3 $x [expr {$turn + 0.25}] [expr {$drain + 0.45}] 0.8
+        foreach y [list $turn [expr {$turn - 0.8}] [expr {$drain + 0.7}] [expr {$drain + 1.55}]] {
+            stack $x $y m2 m3
+        }
         if {$j == 0 && ($bit == 0 || $bit == 6)} {
             box values [grid $x] [grid [expr {$turn + 1.0}]] [grid $x] [grid [expr {$turn + 1.0}]]
             label p${bit}_0 c m2
