@@ -49,10 +49,11 @@ proc gatex {bit} { expr {-147.0 - $bit} }
 
 set a_left   -180.0
 set a_spine  -160.0
-set b_spine   150.0
-set b_right   170.0
-set vss_x     147.0
+set b_spine   182.0
+set b_right   202.0
+set vss_x     179.0
 set stack_end 144.0
+set stack_right 176.0
 
 # ------------------------------------------------------------------------------
 # Switch segment
@@ -168,13 +169,13 @@ for {set r 0} {$r < 4} {incr r} {
             label p${bit}_0 c m2
         }
 
-        segment xs${bit}_$j [expr {$bit ? 288 : 144}] $r $s $bit
+        segment xs${bit}_$j [expr {$bit ? 320 : 160}] $r $s $bit
     }
 
     # well under the stack, b plane over it, a bus along the lower pads
     set top [fingery $r 0]
     set bottom [fingery $r 15]
-    rect nwell [expr {-$stack_end - 1.1}] [expr {$bottom - 1.155}] [expr {$stack_end + 1.1}] [expr {$top + 1.155}]
+    rect nwell [expr {-$stack_end - 1.1}] [expr {$bottom - 1.155}] [expr {$stack_right + 1.1}] [expr {$top + 1.155}]
     rect m4 [expr {-$stack_end}] [expr {$bottom - 1.2}] $b_right [expr {$top + 2.3}]
     foreach layer {m3 m4} {
         rect $layer $a_left [bus_bottom $r] 121.0 [expr {$ry - 21.8}]

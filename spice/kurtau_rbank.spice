@@ -573,82 +573,82 @@ xd19 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=43.45
 * transistors, each a full evaluation in every time step of the module run.
 
 * bit 0
-xs0_0 p0_0 g0 b b sky130_fd_pr__pfet_01v8_lvt w=144 l=0.35 nf=1 ad=41.76 as=41.76 pd=288.58 ps=288.58
+xs0_0 p0_0 g0 b b sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * bit 1
-xs1_0 p1_0 g1 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
+xs1_0 p1_0 g1 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
 
 * bit 2
-xs2_0 p2_0 g2 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs2_1 p2_1 g2 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
+xs2_0 p2_0 g2 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs2_1 p2_1 g2 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
 
 * bit 3
-xs3_0 p3_0 g3 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs3_1 p3_1 g3 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs3_2 p3_2 g3 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs3_3 p3_3 g3 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
+xs3_0 p3_0 g3 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs3_1 p3_1 g3 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs3_2 p3_2 g3 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs3_3 p3_3 g3 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
 
 * bit 4
-xs4_0 p4_0 g4 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs4_1 p4_1 g4 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs4_2 p4_2 g4 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs4_3 p4_3 g4 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs4_4 p4_4 g4 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs4_5 p4_5 g4 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs4_6 p4_6 g4 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs4_7 p4_7 g4 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
+xs4_0 p4_0 g4 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs4_1 p4_1 g4 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs4_2 p4_2 g4 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs4_3 p4_3 g4 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs4_4 p4_4 g4 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs4_5 p4_5 g4 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs4_6 p4_6 g4 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs4_7 p4_7 g4 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
 
 * bit 5
-xs5_0 p5_0 g5 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs5_1 p5_1 g5 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs5_2 p5_2 g5 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs5_3 p5_3 g5 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs5_4 p5_4 g5 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs5_5 p5_5 g5 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs5_6 p5_6 g5 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs5_7 p5_7 g5 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs5_8 p5_8 g5 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs5_9 p5_9 g5 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs5_10 p5_10 g5 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs5_11 p5_11 g5 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs5_12 p5_12 g5 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs5_13 p5_13 g5 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs5_14 p5_14 g5 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs5_15 p5_15 g5 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
+xs5_0 p5_0 g5 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs5_1 p5_1 g5 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs5_2 p5_2 g5 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs5_3 p5_3 g5 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs5_4 p5_4 g5 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs5_5 p5_5 g5 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs5_6 p5_6 g5 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs5_7 p5_7 g5 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs5_8 p5_8 g5 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs5_9 p5_9 g5 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs5_10 p5_10 g5 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs5_11 p5_11 g5 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs5_12 p5_12 g5 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs5_13 p5_13 g5 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs5_14 p5_14 g5 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs5_15 p5_15 g5 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
 
 * bit 6
-xs6_0 p6_0 g6 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs6_1 p6_1 g6 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs6_2 p6_2 g6 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs6_3 p6_3 g6 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs6_4 p6_4 g6 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs6_5 p6_5 g6 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs6_6 p6_6 g6 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs6_7 p6_7 g6 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs6_8 p6_8 g6 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs6_9 p6_9 g6 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs6_10 p6_10 g6 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs6_11 p6_11 g6 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs6_12 p6_12 g6 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs6_13 p6_13 g6 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs6_14 p6_14 g6 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs6_15 p6_15 g6 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs6_16 p6_16 g6 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs6_17 p6_17 g6 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs6_18 p6_18 g6 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs6_19 p6_19 g6 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs6_20 p6_20 g6 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs6_21 p6_21 g6 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs6_22 p6_22 g6 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs6_23 p6_23 g6 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs6_24 p6_24 g6 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs6_25 p6_25 g6 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs6_26 p6_26 g6 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs6_27 p6_27 g6 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs6_28 p6_28 g6 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs6_29 p6_29 g6 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs6_30 p6_30 g6 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
-xs6_31 p6_31 g6 b b sky130_fd_pr__pfet_01v8_lvt w=288 l=0.35 nf=1 ad=83.52 as=83.52 pd=576.58 ps=576.58
+xs6_0 p6_0 g6 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs6_1 p6_1 g6 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs6_2 p6_2 g6 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs6_3 p6_3 g6 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs6_4 p6_4 g6 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs6_5 p6_5 g6 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs6_6 p6_6 g6 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs6_7 p6_7 g6 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs6_8 p6_8 g6 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs6_9 p6_9 g6 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs6_10 p6_10 g6 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs6_11 p6_11 g6 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs6_12 p6_12 g6 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs6_13 p6_13 g6 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs6_14 p6_14 g6 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs6_15 p6_15 g6 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs6_16 p6_16 g6 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs6_17 p6_17 g6 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs6_18 p6_18 g6 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs6_19 p6_19 g6 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs6_20 p6_20 g6 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs6_21 p6_21 g6 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs6_22 p6_22 g6 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs6_23 p6_23 g6 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs6_24 p6_24 g6 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs6_25 p6_25 g6 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs6_26 p6_26 g6 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs6_27 p6_27 g6 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs6_28 p6_28 g6 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs6_29 p6_29 g6 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs6_30 p6_30 g6 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
+xs6_31 p6_31 g6 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.8 pd=640.58 ps=640.58
 
 * ------------------------------------------------------------------------------
 * Gate drivers
