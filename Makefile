@@ -63,6 +63,7 @@ model: rtl gds
 MODULE_TABLE := build/signoff/kurtau/spec/values.csv
 CORE_TABLE   := build/signoff/kurtau_core/spec/values.csv
 BANK_TABLE   := build/signoff/kurtau_bank/spec/values.csv
+RBANK_TABLE  := build/signoff/kurtau_rbank/spec/values.csv
 
 $(MODULE_TABLE):
 	$(SIGNOFF) run -j $(shell nproc) $(CONFIG)
@@ -73,7 +74,10 @@ $(CORE_TABLE):
 $(BANK_TABLE):
 	$(SIGNOFF) run signoff/kurtau_bank.toml
 
-datasheet: rtl gds $(MODULE_TABLE) $(CORE_TABLE) $(BANK_TABLE)
+$(RBANK_TABLE):
+	$(SIGNOFF) run signoff/kurtau_rbank.toml
+
+datasheet: rtl gds $(MODULE_TABLE) $(CORE_TABLE) $(BANK_TABLE) $(RBANK_TABLE)
 	$(PYTHON) tools/datasheet.py
 
 # ------------------------------------------------------------------------------

@@ -340,3 +340,28 @@ bot, against 14.5 fF at 12 um, DRC failed on the bus spacing, and the core's
 replica plates coupled 6.5 fF more to their own outputs. Both arrays now use
 a 12 um column pitch, which keeps each bus 2.4 um from the strips, and the
 core's cell stayed 343 um x 286 um.
+
+24. Resistor bank's switch against its simulation time
+------------------------------------------------------
+
+The ring's resistors have no switch, so the switch's share of a resistor bank
+leg enters the bank's error whole as it moves from tt. With a and b at the
+common mode, a pfet_01v8_lvt segment with its n-well on b has 0.9 V of gate
+drive at 1.62 V and 13.5 kOhm um of on-resistance at ss, 70 C, against
+9.2 kOhm um at tt, while the unit falls to 8.9 kOhm at low R. Holding the
+share at 0.3% there takes a segment of about 500/n um for a leg of n units,
+so longer legs need less gate and more units.
+
+The first bank had legs of two units, each behind its own four-finger
+segment of 288 um. Its schematic ran the typical module testbench in 275 s
+against 210 s without it, and Magic extracts every finger as a transistor, so
+the drawn bank would have held 508. A res_high_po unit is itself a small
+subcircuit of two voltage-dependent resistors and a parasitic, and costs
+about as much in a time step as a transistor. The bank now has legs of four
+units (41 kOhm, 643 Ohm at code 64), paired behind one-finger segments of
+288 um (bit 0's leg behind 144 um), so it holds 508 units and 64
+transistors, and the share is 0.26% at ss, 1.62 V, 70 C with low R (0.16%
+at tt). Its schematic ran the same testbench in 316 s. All three times were
+taken with other runs sharing the machine, so they compare with each other
+only. The longer legs also halve the share that the unextracted resistance
+of the a and b buses takes of the bank.

@@ -33,11 +33,19 @@ where N is the bank code that the front end wants at the typical corner.
                                   top <----->| bank of 2^k replica units |
                                   bot <----->| on their own bit switches |
                                              +---------------------------+
+         code_R = round(gamma 64) --> b0..b6 +---------------------------+
+                                             | kurtau_rbank, 7-bit       |
+                                    a <----->| res_high_po bank of 2^k   |
+                                    b <----->| legs of four ring units   |
+                                             +---------------------------+
 ```
 
-kurtau_bank is the front end's bank itself, delivered as a drawn cell beside
-the module. The module's tracking rows judge a separate copy of it at the
-code that each run's counts give.
+The MOS count alone also benchmarks the resistors: gamma = mos/mos_nom stands
+for R/R_nom of the ring's res_high_po, and a parallel resistor bank whose code
+is scaled by gamma holds its typical resistance (section 11). kurtau_bank and
+kurtau_rbank are the front end's banks themselves, delivered as drawn cells
+beside the module. The module's rows judge a separate copy of each at the
+codes that each run's counts give.
 
 ## 1 Results
 
@@ -153,11 +161,11 @@ resistor bank, and the excess under metal 4 on the core's small capacitors.
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the module netlist `kurtau_analog.spice` |
-| `layout/` | the Magic scripts that draw the core and the bank, and the drawing procedures that both source (`draw.tcl`) |
+| `layout/` | the Magic scripts that draw the core and the two banks, and the drawing procedures that they source (`draw.tcl`) |
 | `rtl/` | the sequencer `kurtau_seq.sv` and its d_cosim wrapper |
 | `flow/` | the OpenROAD flow script of the sequencer, its settings, SDC and report script |
-| `benches/` | ngspice testbenches (module, stability, startup, powerdown, core), the model's block decks and the logic bench script |
-| `kurtau/` | firmware arithmetic, record parser, waveform measurements, nominal constants, the behavioural model and its testbench |
+| `benches/` | ngspice testbenches (module, stability, startup, powerdown, core, MIM bank, resistor bank), the model's block decks and the logic bench script |
+| `kurtau/` | firmware arithmetic (lambda, gamma and both codes), record parser, waveform measurements, bank figures, nominal constants, the behavioural model and its testbench |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | Python tests, the Icarus testbenches, and test inputs in `tests/cases/` |
 | `tools/` | generators of the constants, datasheet and plots, and the excess and coupling reports of the drawn cells |
