@@ -365,3 +365,17 @@ at tt). Its schematic ran the same testbench in 316 s. All three times were
 taken with other runs sharing the machine, so they compare with each other
 only. The longer legs also halve the share that the unextracted resistance
 of the a and b buses takes of the bank.
+
+25. Switch share over 0.3% at a cold crossing
+---------------------------------------------
+
+The resistor bank testbench on the extracted bank with 288 um segments met
+the 0.3% switch row at every CI corner and at ss, 1.62 V, 70 C with low R
+(0.264%), but read 0.319% at sf, 1.62 V, 0 C with low R and 0.289% at
+ss_cold_low_rc. With 0.9 V of gate drive the switch's threshold rises more
+with cold than its mobility does, the unit's resistance falls with cold, and
+the pfet_01v8_lvt is slower in the sf corner than in ss, so the worst switch
+corner is cold, not the hot one that the budget named. The segments are now 320 um
+(bit 0's 160 um), and the share is at most 0.287% over the eleven crossings
+and 0.238% over the configuration's corners (``doc/records/rbank_crossings.txt``).
+The cell grew 32 um in width.

@@ -300,8 +300,17 @@ a finding is not built yet, the row says so, and the part stands in
        at slow transistors and 70 C, and the line width of a narrower unit,
        so it reached 5.4% at one crossing against 5%.
      - high
-     - Open. The resistor bank is not built yet.
-     - ``signoff/pending`` row ``resistor-bank``.
+     - The bank is built from the ring's own unit, in legs of four, and each
+       pair of legs has its own one-finger switch segment of 320 um, which
+       holds the switch at 0.24% of a leg at ss, 1.62 V, 70 C with low R and
+       at most 0.29% over the crossings. The row is 6% on the resistor bank
+       and 5% on the time constant. The model testbench prints gamma's error
+       with its terms at every corner.
+     - Rows ``rbank_corners``, ``rbank_mismatch``, ``rc_corners`` and
+       ``rc_mismatch`` on the extracted banks; ``rbank_switch_share`` in
+       ``signoff/kurtau_rbank.toml``, with ss, 1.62 V, 70 C, low R as a
+       corner; module runs at the eleven crossings, rbank_err_pct -2.08% to
+       +2.97% (``doc/records/crossings_rbank.txt``).
    * - 29
      - Superposing code 0 and single bits assumes that no two bits' plate
        nets couple, and long parallel plate buses of bits 5 and 6 would read

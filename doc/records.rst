@@ -429,3 +429,118 @@ extracted bank (``doc/records/bank_crossings.txt``): ss, 1.62 V with low R
 and C at 0 C and 70 C; ff, 1.62 V, 70 C and ff, 1.98 V, 0 C with high R and C;
 sf, 1.62 V, 0 C, low; fs, 1.62 V, 70 C, high. DNL stayed within -0.069 LSB,
 INL within 0.072 LSB, and the superposition difference within 1.83 fF.
+
+12. Resistor bank
+-----------------
+
+The resistor bank testbench ran once at the eleven crossings of section 3 and
+at tt, outside CI, on the extracted kurtau_rbank with 320 um switch segments
+(``doc/records/rbank_crossings.txt``). The DNL of the conductance stayed
+within 2e-6 LSB, because extraction is capacitance only and the run holds no
+mismatch, and the superposition difference within 2e-6 LSB. The switch's share
+of a leg ranged from 0.089% (ff, 1.98 V, 0 C, high R and C) to 0.287% (sf,
+1.62 V, 0 C, low R and C), against 0.3%. The resistance at code 64 ranged from
+538 Ohm to 756 Ohm, against 643.7 Ohm at tt.
+
+The module testbench ran at the same eleven crossings, outside CI, with the
+core and both banks extracted (``doc/records/crossings_rbank.txt``). The
+table gives the resistor benchmark's figures, each in percent: gamma against
+the separate ring resistor's R/R_nom, the resistor bank at code_R against
+R_rbank_nom(64), and the time constant against its typical value. Every other
+row of the module held as in section 3 (tracking -0.96% to +1.56%, time to
+valid at most 63.8 us, amplitude 133 to 171 mV).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 8 8 14 12 10
+
+   * - Crossing
+     - gamma
+     - code_R
+     - M
+     - gamma vs R
+     - R bank
+     - RC
+   * - ss, 1.62 V, 0 C, low
+     - 0.8182
+     - 52
+     - 73
+     - -2.08
+     - +2.97
+     - +0.80
+   * - ss, 1.62 V, 70 C, low
+     - 0.8395
+     - 54
+     - 72
+     - -3.08
+     - +2.75
+     - -0.76
+   * - ff, 1.62 V, 70 C, high
+     - 1.1683
+     - 75
+     - 55
+     - -0.50
+     - +0.18
+     - -0.32
+   * - ff, 1.62 V, 70 C, low
+     - 0.8685
+     - 56
+     - 73
+     - -1.28
+     - +0.57
+     - -1.59
+   * - ff, 1.98 V, 0 C, high
+     - 1.1586
+     - 74
+     - 57
+     - +2.28
+     - -2.08
+     - +0.91
+   * - sf, 1.62 V, 0 C, low
+     - 0.8375
+     - 54
+     - 74
+     - -0.54
+     - -0.05
+     - -0.85
+   * - fs, 1.62 V, 0 C, low
+     - 0.8259
+     - 53
+     - 73
+     - -1.92
+     - +1.72
+     - -0.50
+   * - sf, 1.62 V, 0 C, high
+     - 1.1277
+     - 72
+     - 56
+     - +0.33
+     - -0.02
+     - +1.30
+   * - fs, 1.62 V, 0 C, high
+     - 1.1122
+     - 71
+     - 55
+     - -1.04
+     - +1.30
+     - +0.76
+   * - ff, 1.98 V, 70 C, high
+     - 1.1934
+     - 76
+     - 56
+     - +1.64
+     - -1.17
+     - +0.08
+   * - ss, 1.98 V, 0 C, low
+     - 0.8395
+     - 54
+     - 75
+     - +0.46
+     - -0.95
+     - -0.42
+
+Every crossing met the rows (6% on the resistor bank, 5% on the time
+constant). At ss, 1.62 V, 70 C with low R, where the plan expected gamma to
+stand 4.6% from the ring resistor, it stood 3.08% away, and rounding code_R
+up from 53.7 to 54 took the bank back to +2.75%. Against this, the ring
+resistor alone moved from -16.4% to +17.4% over the crossings.

@@ -566,11 +566,12 @@ xd19 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=43.45
 * ------------------------------------------------------------------------------
 * Bit k's switch is split into one segment a pair of legs (bit 0's into one
 * of half the width), so that each pair with its segment is the same cell and
-* no plate bus carries a bit's current. 144 um of pfet_01v8_lvt a leg keeps
-* the switch at 0.26% of the leg at ss, 1.62 V, 70 C with low R (0.16% at tt),
-* where vcm leaves the gate 0.9 V of drive. The n-well is on b, so the body
-* effect is nil. One finger a segment: the extracted bank then holds 64
-* transistors, each a full evaluation in every time step of the module run.
+* no plate bus carries a bit's current. 160 um of pfet_01v8_lvt a leg keeps
+* the switch at 0.24% of the leg at ss, 1.62 V, 70 C with low R, and at 0.29%
+* at sf, 1.62 V, 0 C with low R, where vcm leaves the gate 0.9 V of drive
+* (0.14% at tt). The n-well is on b, so the body effect is nil. One finger a
+* segment: the extracted bank then holds 64 transistors, each a full
+* evaluation in every time step of the module run.
 
 * bit 0
 xs0_0 p0_0 g0 b b sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
@@ -654,7 +655,7 @@ xs6_31 p6_31 g6 b b sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=1 ad=92.8 as=92.
 * Gate drivers
 * ------------------------------------------------------------------------------
 * One inverter a bit, so a high code line pulls the switch gate to vss. Bit k
-* drives 2^k x 144 um of gate (about 0.5 pF a leg), so the upper drivers grow
+* drives 2^k x 160 um of gate (about 0.5 pF a leg), so the upper drivers grow
 * with the bit to settle in well under a microsecond at ss.
 xn0  g0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xp0  g0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18

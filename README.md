@@ -378,3 +378,61 @@ holds code 0 for the first 9 us of the transient and then each bit alone for
 the run's own counts give. The tracking rows then take C_bank(M) against the
 typical bank at code 64 with its off bits (`C_BANK_NOM_PF` in
 `kurtau/nominal.py`), over the reference's own ratio Cmos/Cmos_nom.
+
+## 11 Resistor benchmark and resistor bank
+
+The MOS count alone benchmarks the res_high_po resistors. The MOS reference
+moves little with process and temperature, so gamma = mos/mos_nom stands for
+R/R_nom of the ring's resistors (Lee, Section 3.3), and a parallel resistor
+bank whose code is scaled by gamma holds its typical resistance (Section 3.4).
+Firmware forms
+
+    gamma = mos / mos_nom        code_R = round(gamma 64)
+
+with `kurtau.gamma` and `kurtau.rcode`, which rounds half up, saturates at 127
+with a warning and rejects a gamma that is not finite and positive. The front
+end's anti-alias time constant is the resistor bank at code_R times the MIM
+bank at M. The reference's own spread enters lambda and gamma with opposite
+signs and cancels in that product.
+
+kurtau_rbank (`spice/kurtau_rbank.spice`) holds 127 legs of four of the ring's
+own 1.41 um x 43.45 um units in series, 41 kOhm a leg and 643.7 Ohm at code 64
+at tt. Bit k holds 2^k legs, in pairs behind one-finger pfet_01v8_lvt switch
+segments of 320 um (bit 0's leg behind 160 um), with their n-well on b, and an
+inverter on vdd drives each bit's gates from its code line. The segments keep
+the switch at most 0.29% of a leg over the corners and crossings, with 0.9 V
+of gate drive at 1.62 V. Its pins are a (the legs' common end), b (the
+segments' common source and n-well, meant for the low-impedance side such as
+an amplifier's virtual ground, because it carries the n-well's capacitance),
+b0 to b6, vdd and vss.
+
+`layout/kurtau_rbank.tcl` draws it from the kit's generators in four rows of
+132 units, each row in its own guard ring with dummy units at both ends. The
+legs' pairs are placed in common centroid about the array's centre, and each
+pair's segment lies in a stack under its row, so no wire carries more than one
+pair's current before the a and b buses. Extraction here is capacitance only,
+so the resistance of the buses (0.8 Ohm for a and 0.5 Ohm for b to the
+farthest leg, from the drawn geometry at 47 mOhm a square) and of each pair's
+own vias and drops (12 to 18 Ohm, 0.06% to 0.09% of a pair) is not simulated.
+
+![kurtau_rbank](doc/rbank_layout.png)
+
+The resistor bank testbench (`benches/rbank.sp`, `python3 -m kurtau.rbank`)
+holds a and b at 0.556 vdd with 10 mV across, drives the code lines through
+kit buffers, and measures the DC conductance at every code, and the switch's
+share of bit 0's and bit 6's first legs at code 127. `signoff run
+signoff/kurtau_rbank.toml` holds DRC, LVS, extraction, the largest DNL of the
+conductance (at most 0.5 LSB) and the switch share (at most 0.3%), at the
+three corners and at ss, 1.62 V, 70 C with low R. The module testbench holds a
+separate extracted kurtau_rbank on the MIM bank's code lines and nine of the
+ring's units in series, measures their DC conductance inside the transient,
+and `kurtau.post` superposes the bank's code 0 and single bits at code_R. The
+bank testbench prints the largest difference between superposed and direct
+conductances, below 2e-6 LSB. The rows rbank_corners and rbank_mismatch hold
+the bank at code_R within 6% of R_rbank_nom(64), and rc_corners and
+rc_mismatch the product within 5% of its typical value, at every corner and
+with mismatch. The planted fault `rbank_bit3_switch_narrow` draws bit 3's
+segments at half width, and LVS of the bank catches it. The datasheet's
+section 12 gives the figures at each corner, and the model testbench's split
+of gamma's error into the reference's spread, the change of the ring's period
+factor, the count's quantization, rounding and the switch.
