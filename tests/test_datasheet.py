@@ -101,3 +101,19 @@ def test_resistor_table_spreads_the_samples_in_either_order():
         text = datasheet.resistor_table(figures, values, {})
         assert "-0.70 to +0.40" in text
         assert "not run" in text
+
+
+def test_model_terms_are_read_from_the_command_log(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "RUN", tmp_path)
+    folder = tmp_path / "spec" / "model" / "ss_cold"
+    folder.mkdir(parents=True)
+    lines = [f"{name} = {0.1 * (k + 1):.3f}" for k, name in enumerate(datasheet.TERMS)]
+    (folder / "command.log").write_text("\n".join(["ota_gbw_mhz = 40.09"] + lines) + "\n")
+    terms = datasheet.model_terms("ss_cold")
+    assert terms["gamma_ref_pct"] == pytest.approx(0.2)
+    assert terms["rbank_err_pct"] == pytest.approx(0.8)
+    (folder / "command.log").write_text("\n".join(lines[1:]) + "\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.model_terms("ss_cold")
+    with pytest.raises((datasheet.DatasheetError, datasheet.measure.MeasureError)):
+        datasheet.model_terms("tt")

@@ -109,7 +109,7 @@ TERMS = ("gamma_err_pct", "gamma_ref_pct", "gamma_alpha_pct", "gamma_count_pct",
 def model_terms(corner):
     """The model testbench's terms of gamma's error at one corner."""
     folder = RUN / "spec" / "model" / corner
-    figures = measure.read_run(folder)
+    figures = measure.read_printed(folder / "command.log")
     missing = [name for name in TERMS if name not in figures]
     if missing:
         raise DatasheetError(f"{folder} printed no {', '.join(missing)}")
@@ -210,8 +210,8 @@ def bank_table(figures):
 
 
 def rbank_table(figures):
-    lines = [[corner, f"{f['r64_ohm']:.1f}", f"{f['lsb_us']:.2f}", f"{f['share_pct']:.3f}", f"{f['dnl_lsb']:+.4f}",
-              f"{f['inl_lsb']:+.4f}", f"{f['superposition_lsb']:.1e}"] for corner, f in figures.items()]
+    lines = [[corner, f"{f['r64_ohm']:.1f}", f"{f['lsb_us']:.2f}", f"{f['share_pct']:.3f}", f"{f['dnl_lsb']:+.1e}",
+              f"{f['inl_lsb']:+.1e}", f"{f['superposition_lsb']:.1e}"] for corner, f in figures.items()]
     return list_table([14, 12, 10, 10, 10, 10, 14],
                       ["Corner", "R(64) (Ohm)", "LSB (uS)", "switch (%)", "DNL (LSB)", "INL (LSB)",
                        "superposition (LSB)"], lines)
@@ -688,10 +688,10 @@ of dummy units on vss and its switches and drivers in a strip below.
    :alt: kurtau_bank layout
 
 The front end's resistor bank, kurtau_rbank, is drawn by
-``layout/kurtau_rbank.tcl`` from the ring's own res_high_po unit, with its
-legs in common centroid over four rows, dummy units at the row ends, and each
-pair of legs' switch segment below its row. ``{rbank_run}`` found no DRC
-violation and an LVS match.
+``layout/kurtau_rbank.tcl`` from the ring's own res_high_po unit, 382 um x 500
+um, with its legs in common centroid over four rows, dummy units at the row
+ends, and each pair of legs' switch segment below its row. ``{rbank_run}``
+found no DRC violation and an LVS match.
 
 .. image:: rbank_layout.png
    :alt: kurtau_rbank layout
@@ -768,10 +768,12 @@ so it cancels in that product.
 
 kurtau_rbank holds 127 legs of four of the ring's 1.41 um x 43.45 um units in
 series. Bit k switches 2^k legs, in pairs behind one-finger pfet_01v8_lvt
-segments of 288 um with their n-well on b, so every pair with its segment is
-the same cell. The segments keep the switch below 0.3% of a leg at slow
-transistors, 1.62 V and 70 C with low R, where the common mode leaves 0.9 V
-of gate drive. Its pins are given below.
+segments of 320 um (bit 0's leg behind 160 um) with their n-well on b, so
+every pair with its segment is the same cell. The segments keep the switch
+below 0.3% of a leg over the corners and crossings, where the common mode
+leaves 0.9 V of gate drive at 1.62 V. The n-well's capacitance is on b, which
+is meant for the low-impedance side, such as an amplifier's virtual ground.
+Its pins are given below.
 
 .. list-table::
    :header-rows: 1
@@ -795,8 +797,9 @@ of gate drive. Its pins are given below.
 
 The bank is linear in its conductance. The table gives the extracted bank
 with a and b at 0.556 vdd and 10 mV across, from the resistor bank testbench
-at every code of ``{rbank_run}``. The switch column is the segment's share
-of its leg's voltage at code 127, the larger of bits 0 and 6, and the
+at every code of
+``{rbank_run}``. The switch column is the segment's share of its leg's
+voltage at code 127, the larger of bits 0 and 6, and the
 superposition column the largest difference between the conductance measured
 at each code and the sum of code 0 and its single bits. The limits are
 0.5 LSB on DNL and 0.3% on the switch.
@@ -809,10 +812,11 @@ nine of the ring's units in series, so that gamma can be set against the
 resistance that it stands for. The resistor bank is held to
 R_rbank_nom = {r_rbank:.3f} Ohm and the time constant to the typical product,
 with the ring resistor at {r_ring:.3f} kOhm at tt (``make nominal``). The table
-gives the figures at each corner of ``{run}`` with nominal devices, the
-spread of its mismatch samples, and the crossings recorded outside CI in
-``{crossings_record}``. The limits are 6% on the resistor bank and 5% on the
-time constant.
+gives the figures at each corner of
+``{run}`` with nominal devices, the spread of its mismatch samples, and the
+crossings recorded outside CI in
+``{crossings_record}``. The limits are 6% on the resistor bank and 5% on
+the time constant.
 
 {resistor_table}
 The model testbench splits gamma's error against the ring resistor at each

@@ -406,14 +406,15 @@ segments' common source and n-well, meant for the low-impedance side such as
 an amplifier's virtual ground, because it carries the n-well's capacitance),
 b0 to b6, vdd and vss.
 
-`layout/kurtau_rbank.tcl` draws it from the kit's generators in four rows of
-132 units, each row in its own guard ring with dummy units at both ends. The
-legs' pairs are placed in common centroid about the array's centre, and each
-pair's segment lies in a stack under its row, so no wire carries more than one
-pair's current before the a and b buses. Extraction here is capacitance only,
-so the resistance of the buses (0.8 Ohm for a and 0.5 Ohm for b to the
-farthest leg, from the drawn geometry at 47 mOhm a square) and of each pair's
-own vias and drops (12 to 18 Ohm, 0.06% to 0.09% of a pair) is not simulated.
+`layout/kurtau_rbank.tcl` draws it, 382 um x 500 um, from the kit's generators
+in four rows of 132 units, each row in its own guard ring with dummy units at
+both ends. The legs' pairs are placed in common centroid about the array's
+centre, and each pair's segment lies in a stack under its row, so no wire
+carries more than one pair's current before the a and b buses. Extraction here
+is capacitance only, so the resistance of the buses (0.8 Ohm for a and 0.5 Ohm
+for b to the farthest leg, from the drawn geometry at 47 mOhm a square) and of
+each pair's own vias and drops (12 to 18 Ohm, 0.06% to 0.09% of a pair) is not
+simulated.
 
 ![kurtau_rbank](doc/rbank_layout.png)
 
