@@ -379,3 +379,20 @@ corner is cold, not the hot one that the budget named. The segments are now 320 
 (bit 0's 160 um), and the share is at most 0.287% over the eleven crossings
 and 0.238% over the configuration's corners (``doc/records/rbank_crossings.txt``).
 The cell grew 32 um in width.
+
+26. Module runs slowed by the drawn resistor bank
+-------------------------------------------------
+
+With the extracted resistor bank in the module testbench, the typical module
+run took 346 s (``make nominal``, with one sign-off run of the resistor bank
+beside it), against 210 s for the same deck with the bank left out, taken
+with other runs sharing the machine. The extracted bank adds 528 units, each
+two voltage-dependent resistors and two capacitors, 2,192 wiring capacitors
+and 83 transistors to every time step of the 72 us transient, while its DC
+conductance is needed at eight code states alone. An operating point after
+the transient would be cheaper, but it restarts the co-simulated sequencer
+(note 18). The clean-clone CI run grew from 237 to 339 CPU-minutes and from
+34 min 34 s to 57 min 0 s, with the resistor bank's own configuration
+(DRC, LVS and extraction of 528 units, about 4 minutes) run after the others.
+The time stands in ``signoff/pending`` against the specification's aim of 30
+minutes.

@@ -204,6 +204,14 @@ minutes of CPU time, and every configuration ended SIGNOFF PASS
 minutes, and the miss stands in ``signoff/pending``. With 8 runs at once each
 module run took some 260 s, about 1.6 times its time alone.
 
+With the extracted resistor bank in every module run, ``CI=true bash
+.ci/run`` on a clean clone of commit bbb5962 with an empty HOME took 57
+minutes 0 s on 8 cores, with 339 minutes of CPU time, and all four
+configurations ended SIGNOFF PASS. With 8 runs at once each module run took
+396 s (ss_cold) to 471 s (tt), as the run folders' times show, and the
+resistor bank's own configuration took about 4 minutes after the others
+(design note 26).
+
 6. Stability
 ------------
 

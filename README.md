@@ -51,33 +51,35 @@ codes that each run's counts give.
 
 The table below is the specification table (`build/signoff/kurtau/spec/table.md`)
 of `signoff run -j 8 signoff/kurtau.toml` as `.ci/run` made it at commit
-5db107e on a clean clone with an empty HOME, where it ended SIGNOFF PASS, as
-did `signoff run signoff/kurtau_core.toml` and `signoff run
-signoff/kurtau_bank.toml`. In every module row the oscillator core
-kurtau_core and the separate front-end bank kurtau_bank are simulated from
-their extracted layouts (sections 6 and 10), and every other block from its
-schematic with estimated wire loads. signoff calls such a figure "on the
-schematic", because not every block is drawn. The tracking rows judge the
-extracted bank at the code that each run's counts give. The corners are tt
-(1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C), ff_hot (1.98 V, 70 C, low R
-and C) and the project's own ss_cold_low_rc (ss, 1.62 V, 0 C, low R and C),
-the worst crossing, with 10 fixed-seed mismatch samples at each of the first
-three where a row asks for them. The model rows come from the behavioural
-model (section 9), the logic rows from the RTL in Icarus and the flow rows
-from the routed sequencer (section 8). The stretch row on target codes 48 to
-127 is missed where codes above 108 saturate in the 7-bit bank, and gates
-nothing. The datasheet, `doc/datasheet.rst`, is written from this table by
-`make datasheet`.
+bbb5962 on a clean clone with an empty HOME, where it ended SIGNOFF PASS, as
+did `signoff run signoff/kurtau_core.toml`, `signoff run
+signoff/kurtau_bank.toml` and `signoff run signoff/kurtau_rbank.toml`. In
+every module row the oscillator core kurtau_core and the separate front-end
+banks kurtau_bank and kurtau_rbank are simulated from their extracted layouts
+(sections 6, 10 and 11), and every other block from its schematic with
+estimated wire loads. signoff calls such a figure "on the schematic", because
+not every block is drawn. The tracking rows judge the extracted MIM bank at
+the code that each run's counts give, and the resistor rows the extracted
+resistor bank at round(gamma x 64) and the product of both banks. The corners
+are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C), ff_hot (1.98 V,
+70 C, low R and C) and the project's own ss_cold_low_rc (ss, 1.62 V, 0 C, low
+R and C), the worst crossing, with 10 fixed-seed mismatch samples at each of
+the first three where a row asks for them. The model rows come from the
+behavioural model (section 9), the logic rows from the RTL in Icarus and the
+flow rows from the routed sequencer (section 8). The stretch row on target
+codes 48 to 127 is missed where codes above 108 saturate in the 7-bit bank,
+and gates nothing. The datasheet, `doc/datasheet.rst`, is written from this
+table by `make datasheet`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | MOS count over MIM count, typical | at least 0.95, at most 1.05 | 1 |  | tt | 1 | 1 | met on the schematic |
-| bank at round(lambda x 64) against 64 typical units x Cmos/Cmos_nom, nominal devices | at least -2, at most 2 | 1.0514 | % | ss_cold | -0.69137 | 1.0514 | met on the schematic |
-| bank at round(lambda x 64) against 64 typical units x Cmos/Cmos_nom, with mismatch | at least -2, at most 2 | 1.0818 | % | ss_cold sample 8 | -0.54614 | 1.0818 | met on the schematic |
+| bank at round(lambda x 64) against 64 typical units x Cmos/Cmos_nom, nominal devices | at least -2, at most 2 | 1.0663 | % | ss_cold | -0.66667 | 1.0663 | met on the schematic |
+| bank at round(lambda x 64) against 64 typical units x Cmos/Cmos_nom, with mismatch | at least -2, at most 2 | 1.1039 | % | ss_cold sample 8 | -0.53274 | 1.1039 | met on the schematic |
 | START to counts valid | at most 70 | 60.079 | us | ss_cold | 44.672 | 60.079 | met on the schematic |
 | supply current while measuring | at most 750 | 577.88 | uA | tt | 577.88 | 577.88 | met on the schematic |
-| bank at round(lambda x 64) against 64 typical units, reference spread included | at least -6, at most 6 | 0.49033 | % | ff_hot sample 9 | -0.47548 | 0.49033 | met on the schematic (stretch) |
-| lambda from counts against lambda from ac capacitances, extracted core | at least -1.5, at most 1.5 | -0.79815 | % | ss_cold_low_rc | -0.79815 | 0.66591 | met on the schematic |
+| bank at round(lambda x 64) against 64 typical units, reference spread included | at least -6, at most 6 | 0.50942 | % | ff_hot sample 7 | -0.45837 | 0.50942 | met on the schematic (stretch) |
+| lambda from counts against lambda from ac capacitances, extracted core | at least -1.5, at most 1.5 | -0.79815 | % | ss_cold_low_rc | -0.79815 | 0.66589 | met on the schematic |
 | phase margin, first integrator OTA with its load, both paths | at least 55 | 58.43 | deg | ss_cold_low_rc | 58.43 | 81.786 | met on the schematic |
 | phase margin, second integrator OTA with its load, both paths | at least 55 | 58.036 | deg | ss_cold_low_rc | 58.036 | 81.056 | met on the schematic |
 | phase margin, inverter OTA with its load | at least 55 | 94.203 | deg | ss_cold_low_rc | 94.203 | 97.03 | met on the schematic |
@@ -95,14 +97,20 @@ nothing. The datasheet, `doc/datasheet.rst`, is written from this table by
 | worst setup slack, fast corner, 5% derate | at least 0 | 9.6352 | ns | tt | 9.6352 | 9.6352 | met |
 | worst hold slack, fast corner, 5% derate | at least 0 | 0.1425 | ns | tt | 0.1425 | 0.1425 | met |
 | integrator OTA gain-bandwidth at 1 MHz on the core's load, both paths | at least 40 | 40.09 | MHz | ss_cold | 40.09 | 40.09 | met on the schematic |
-| oscillator amplitude at the start of the MOS count | at least 120, at most 180 | 138.06 | mV | ss_cold_low_rc | 138.06 | 156.75 | met on the schematic |
-| oscillator amplitude at the start of the MIM count | at least 120, at most 180 | 160.32 | mV | ff_hot | 141.89 | 160.32 | met on the schematic |
+| oscillator amplitude at the start of the MOS count | at least 120, at most 180 | 138.08 | mV | ss_cold_low_rc | 138.08 | 156.77 | met on the schematic |
+| oscillator amplitude at the start of the MIM count | at least 120, at most 180 | 160.35 | mV | ff_hot | 141.84 | 160.35 | met on the schematic |
 | oscillator amplitude over the last cycles of the start-up run | at least 120, at most 180 | 138.15 | mV | ss_cold_low_rc tramp=0.0001 | 138.15 | 156.85 | met on the schematic |
-| typical counts against the firmware's nominal constants, the larger of the two | at least -1, at most 1 | 0.030832 | counts | tt | 0.030832 | 0.030832 | met on the schematic |
+| typical counts against the firmware's nominal constants, the larger of the two | at least -1, at most 1 | 0.035682 | counts | tt | 0.035682 | 0.035682 | met on the schematic |
+| resistor bank at round(gamma x 64) against its typical value at code 64, nominal devices | at least -6, at most 6 | 2.9671 | % | ss_cold_low_rc | -1.2376 | 2.9671 | met on the schematic |
+| resistor bank at round(gamma x 64) against its typical value at code 64, with mismatch | at least -6, at most 6 | -1.2604 | % | ff_hot sample 1 | -1.2604 | 0.60453 | met on the schematic |
+| resistor bank at its code times MIM bank at code M, against the typical product at code 64, nominal devices | at least -5, at most 5 | 0.79876 | % | ss_cold_low_rc | -0.75162 | 0.79876 | met on the schematic |
+| resistor bank at its code times MIM bank at code M, against the typical product at code 64, with mismatch | at least -5, at most 5 | -0.77478 | % | ff_hot sample 2 | -0.77478 | 0.18399 | met on the schematic |
 | logic supply current at 32 MHz, flow power report | at most 200 | 130.11 | uA | tt | 130.11 | 130.11 | met |
 
-The same `.ci/run` took 34 min 34 s on 8 cores, with 237 minutes of CPU time,
-over the specification's aim of 30 minutes (`doc/records.rst`, section 5).
+The same `.ci/run` took 57 min 0 s on 8 cores, with 339 minutes of CPU time, over
+the specification's aim of 30 minutes (`doc/records.rst`, section 5). Every
+module run carries the extracted resistor bank, which made it about 1.6 times
+as long (design note 26).
 
 ## 2 Set-up
 
@@ -424,7 +432,9 @@ kit buffers, and measures the DC conductance at every code, and the switch's
 share of bit 0's and bit 6's first legs at code 127. `signoff run
 signoff/kurtau_rbank.toml` holds DRC, LVS, extraction, the largest DNL of the
 conductance (at most 0.5 LSB) and the switch share (at most 0.3%), at the
-three corners and at ss, 1.62 V, 70 C with low R. The module testbench holds a
+three corners and at ss, 1.62 V, 70 C with low R. It runs no mismatch
+samples, so its DNL row sees the drawn bank's systematic error alone; the
+bank's own mismatch draws are judged by the module's mismatch rows. The module testbench holds a
 separate extracted kurtau_rbank on the MIM bank's code lines and nine of the
 ring's units in series, measures their DC conductance inside the transient,
 and `kurtau.post` superposes the bank's code 0 and single bits at code_R. The
