@@ -188,3 +188,16 @@ proc mimunit {name x y {flip 0} {turn 0}} {
     move to [expr {[grid $x] - ($x2 - $x1) / 2}] [expr {[grid $y] - ($y2 - $y1) / 2}]
     select clear
 }
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+# The LEF abstract hides everything but the pins under obstructions, so a
+# router sees the cell as a block with its pins on their own metal.
+
+proc finish {cell out} {
+    select top cell
+    gds write $out/$cell.gds
+    lef write $out/$cell.lef -hide
+    puts "$cell: [box values] written to $out/$cell.gds and $out/$cell.lef"
+}

@@ -342,7 +342,5 @@ pinlabel vss 11 [expr {$strip_left + 0.3}] $vss_y m1
 # Output
 # ==============================================================================
 
-select top cell
-gds write $out/kurtau_bank.gds
-puts "kurtau_bank: [box values] written to $out/kurtau_bank.gds"
+finish kurtau_bank $out
 exit 0

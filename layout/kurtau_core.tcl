@@ -771,7 +771,5 @@ pinlabel in3 19 $x [expr {$y - 1.0}] m4
 # Output
 # ==============================================================================
 
-select top cell
-gds write $out/kurtau_core.gds
-puts "kurtau_core: [box values] written to $out/kurtau_core.gds"
+finish kurtau_core $out
 exit 0

@@ -289,7 +289,5 @@ pinlabel vss 11 -142.5 $vss_y m1
 # Output
 # ==============================================================================
 
-select top cell
-gds write $out/kurtau_rbank.gds
-puts "kurtau_rbank: [box values] written to $out/kurtau_rbank.gds"
+finish kurtau_rbank $out
 exit 0
