@@ -24,6 +24,37 @@ export DESIGN_CONFIG=$root/flow/config.mk
 export NUM_CORES=2
 export PYTHONPATH=$root${PYTHONPATH:+:$PYTHONPATH}
 
+report() {
+  KURTAU_CORNER=$1 KURTAU_RESULTS=$results KURTAU_SDC=$root/flow/kurtau_seq.sdc KURTAU_VCD=$work/activity.vcd \
+    openroad -exit -no_init -threads "$NUM_CORES" "$root/flow/report.tcl" \
+    >"$work/report_$1.log" 2>&1 || {
+      tail -20 "$work/report_$1.log"
+      echo "report at the $1 corner failed" >&2
+      exit 1
+    }
+}
+
+# The logic testbench runs on the routed netlist (written by the slow corner's
+# report) with the kit's cell models, and dumps the first measurement's
+# counting window for the power report.
+activity() {
+  cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+  iverilog -g2012 -grelative-include -DFUNCTIONAL -DUNIT_DELAY=#1 -s kurtau_seq_tb -o "$work/activity.vvp" \
+    "$root/tests/logic/kurtau_seq_tb.sv" "$results/5_route.v" "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v" \
+    >"$work/activity.log" 2>&1 || {
+      tail -20 "$work/activity.log"
+      echo "the routed netlist does not compile in Icarus" >&2
+      exit 1
+    }
+  rm -f "$work/activity.vcd"
+  timeout 300 vvp -n "$work/activity.vvp" +vcd="$work/activity.vcd" >>"$work/activity.log" 2>&1 || true
+  grep '^activity window' "$work/activity.log" || {
+    tail -20 "$work/activity.log"
+    echo "no counting window was dumped" >&2
+    exit 1
+  }
+}
+
 flow() {
   # Stock flow to the routed design
   cd "$work/orfs"
@@ -35,15 +66,11 @@ flow() {
 
   # One corner a session, on the routed parasitics
   results=$WORK_HOME/results/sky130hd/kurtau_seq/base
-  for corner in slow fast typical; do
-    KURTAU_CORNER=$corner KURTAU_RESULTS=$results KURTAU_SDC=$root/flow/kurtau_seq.sdc \
-      openroad -exit -no_init -threads "$NUM_CORES" "$root/flow/report.tcl" \
-      >"$work/report_$corner.log" 2>&1 || {
-        tail -20 "$work/report_$corner.log"
-        echo "report at the $corner corner failed" >&2
-        exit 1
-      }
+  for corner in slow fast; do
+    report $corner
   done
+  activity
+  report typical
 
   cd "$root"
   python3 -m kurtau.flow "$WORK_HOME/logs/sky130hd/kurtau_seq/base/5_2_route.log" \

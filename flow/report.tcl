@@ -19,6 +19,9 @@ lassign $views($corner) liberty rules
 # Routed design
 read_liberty $kit_lib/$liberty
 read_db $results/5_route.odb
+if {$corner eq "slow"} {
+  write_verilog $results/5_route.v
+}
 
 # Parasitics
 define_process_corner -ext_model_index 0 X
@@ -41,10 +44,10 @@ report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 
 # Power
-# No workload is simulated, so every input is given 0.1 transitions a cycle at
-# a duty of 0.5 (OpenSTA's own default), which the logic propagates. The
-# figure is an estimate, led by the clock tree and the registers' clock pins.
+# Every pin's activity comes from the testbench's run of the routed netlist
+# over the counting window, so no pin may be left to a default activity.
 if {$corner eq "typical"} {
-  set_power_activity -input -activity 0.1 -duty 0.5
+  read_vcd -scope kurtau_seq_tb/dut $::env(KURTAU_VCD)
+  report_activity_annotation
   report_power -digits 6
 }

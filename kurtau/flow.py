@@ -89,6 +89,25 @@ def total_power(report):
     return total
 
 
+def activity_pins(report):
+    """Pins whose activity the testbench's VCD gives, from report_activity_annotation.
+
+    A pin left to a default activity would make the power an estimate again, so
+    any unannotated pin fails.
+    """
+    counts = {}
+    for source in ("vcd", "unannotated"):
+        found = re.findall(rf"^{source}\s+(\S+)$", report, re.M)
+        if len(found) != 1:
+            raise FlowError(f"the activity report gives '{source}' {len(found)} times, not once")
+        counts[source] = _number(found[0], f"activity {source}")
+    if counts["unannotated"] != 0:
+        raise FlowError(f"{counts['unannotated']:.0f} pins have no activity from the testbench")
+    if counts["vcd"] < 1 or counts["vcd"] != int(counts["vcd"]):
+        raise FlowError(f"the testbench annotates {counts['vcd']} pins")
+    return int(counts["vcd"])
+
+
 def nominal_voltage(liberty):
     """nom_voltage of a Liberty file, in V."""
     found = re.findall(r"^\s*nom_voltage\s*:\s*([^;\s]+)\s*;", _text(liberty), re.M)
@@ -112,6 +131,7 @@ def figures(route_log, reports):
         found[f"setup_slack_{corner}_ns"] = setup
         found[f"hold_slack_{corner}_ns"] = hold
     liberty, _ = corner_views(reports["typical"], "typical")
+    found["activity_pins"] = activity_pins(reports["typical"])
     found["logic_current_ua"] = 1e6 * total_power(reports["typical"]) / nominal_voltage(liberty)
     return found
 

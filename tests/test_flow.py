@@ -106,7 +106,7 @@ def test_garbled_slack_report_fails(old, new):
 # ------------------------------------------------------------------------------
 
 def test_power_of_the_run():
-    assert flow.total_power(case("flow_typical.rpt")) == pytest.approx(1.871925e-04, rel=1e-9)
+    assert flow.total_power(case("flow_typical.rpt")) == pytest.approx(2.396032e-04, rel=1e-9)
 
 
 def test_power_in_a_report_without_one_fails():
@@ -115,9 +115,9 @@ def test_power_in_a_report_without_one_fails():
 
 
 @pytest.mark.parametrize("old, new", [
-    ("1.871925e-04 100.0%", "1.871925e-0x 100.0%"),
-    ("1.871925e-04 100.0%", "3.743850e-04 100.0%"),
-    ("1.485299e-04 3.866054e-05 2.078355e-09 1.871925e-04", "1.871925e-04 1.485299e-04 3.866054e-05 2.078355e-09"),
+    ("2.396032e-04 100.0%", "2.396032e-0x 100.0%"),
+    ("2.396032e-04 100.0%", "4.792064e-04 100.0%"),
+    ("1.881424e-04 5.145803e-05 2.738012e-09 2.396032e-04", "2.396032e-04 1.881424e-04 5.145803e-05 2.738012e-09"),
 ])
 def test_garbled_power_report_fails(old, new):
     report = case("flow_typical.rpt")
@@ -130,6 +130,33 @@ def test_two_power_tables_fail():
     report = case("flow_typical.rpt")
     with pytest.raises(flow.FlowError, match="2 tables"):
         flow.total_power(report + report)
+
+
+# ------------------------------------------------------------------------------
+# Switching activity
+# ------------------------------------------------------------------------------
+
+def test_activity_of_the_run():
+    assert flow.activity_pins(case("flow_typical.rpt")) == 2100
+
+
+@pytest.mark.parametrize("old, new", [
+    ("unannotated     0", "unannotated  2065"),
+    ("unannotated     0", "unannotated     x"),
+    ("vcd          2100", "vcd             0"),
+    ("vcd          2100", ""),
+    ("unannotated     0", ""),
+])
+def test_activity_left_to_a_default_fails(old, new):
+    report = case("flow_typical.rpt")
+    assert old in report
+    with pytest.raises(flow.FlowError):
+        flow.activity_pins(report.replace(old, new))
+
+
+def test_activity_in_a_report_without_one_fails():
+    with pytest.raises(flow.FlowError):
+        flow.activity_pins(case("flow_slow.rpt"))
 
 
 def test_nominal_voltage(tmp_path):
@@ -150,11 +177,12 @@ def test_nominal_voltage(tmp_path):
 def test_figures_of_the_run():
     found = flow.figures(case("flow_route.log"), reports())
     assert list(found) == ["route_violations", "setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns",
-                           "hold_slack_fast_ns", "logic_current_ua"]
+                           "hold_slack_fast_ns", "activity_pins", "logic_current_ua"]
     assert found["route_violations"] == 0
     assert (found["setup_slack_slow_ns"], found["hold_slack_slow_ns"]) == (18.7305, 0.3365)
     assert (found["setup_slack_fast_ns"], found["hold_slack_fast_ns"]) == (20.0289, 0.1209)
-    assert found["logic_current_ua"] == pytest.approx(187.1925 / 1.8, rel=1e-9)
+    assert found["activity_pins"] == 2100
+    assert found["logic_current_ua"] == pytest.approx(239.6032 / 1.8, rel=1e-9)
 
 
 def test_swapped_corners_fail():
@@ -172,7 +200,8 @@ def test_main_prints_every_figure(tmp_path, capsys):
     assert flow.main([str(path) for path in paths]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines == ["route_violations = 0", "setup_slack_slow_ns = 18.7305", "hold_slack_slow_ns = 0.3365",
-                     "setup_slack_fast_ns = 20.0289", "hold_slack_fast_ns = 0.1209", "logic_current_ua = 103.996"]
+                     "setup_slack_fast_ns = 20.0289", "hold_slack_fast_ns = 0.1209", "activity_pins = 2100",
+                     "logic_current_ua = 133.113"]
 
 
 def test_main_fails_on_a_missing_report(tmp_path, capsys):

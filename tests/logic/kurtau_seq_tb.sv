@@ -425,6 +425,31 @@ module kurtau_seq_tb;
         else $finish_and_return(1);
     end
 
+    // ------------------------------------------------------------------------
+    // Switching activity
+    // ------------------------------------------------------------------------
+    // With +vcd=FILE the first measurement's counting window, from the arming
+    // edge to VALID, is dumped at the sequencer's ports and nets, and the run
+    // ends there. The flow's power report reads it.
+
+    string activity;
+    real   window_start;
+
+    initial if ($value$plusargs("vcd=%s", activity)) begin
+        wait (reset_seen);
+        @(negedge pd);
+        #((WARM - 2) * CLOCK_NS);
+        @(posedge cmp);
+        repeat (3) @(posedge clk);
+        window_start = $realtime;
+        $dumpfile(activity);
+        $dumpvars(2, dut);
+        @(posedge valid);
+        $dumpflush;
+        $display("activity window %.3f us from %.3f us", ($realtime - window_start) / 1000.0, window_start / 1000.0);
+        $finish;
+    end
+
     // Stop a hung run.
     initial begin
         #(2_000_000.0);
