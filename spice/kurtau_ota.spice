@@ -22,38 +22,40 @@ xsink out   ibias vss  vss  sky130_fd_pr__nfet_01v8     w=2   l=1    nf=1 as=0.5
 * ------------------------------------------------------------------------------
 * Input pair and mirror load
 * ------------------------------------------------------------------------------
-* pair 40/2 near weak inversion for gm per current, l = 2 for first-stage gain.
+* pair 40/1 near weak inversion for gm per current; l = 1 halves the gate
+* capacitance at the virtual ground, which costs the loop phase at 40 MHz.
 * Eight separate devices a side, because copies made with m share one
-* mismatch draw and would give the offset of a single 5/2 device.
-xinn1  mir   inn   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=2    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
-xinn2  mir   inn   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=2    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
-xinn3  mir   inn   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=2    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
-xinn4  mir   inn   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=2    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
-xinn5  mir   inn   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=2    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
-xinn6  mir   inn   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=2    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
-xinn7  mir   inn   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=2    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
-xinn8  mir   inn   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=2    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
-xinp1  first inp   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=2    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
-xinp2  first inp   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=2    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
-xinp3  first inp   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=2    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
-xinp4  first inp   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=2    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
-xinp5  first inp   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=2    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
-xinp6  first inp   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=2    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
-xinp7  first inp   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=2    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
-xinp8  first inp   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=2    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
-* lvt load keeps first at vdd - 0.7 V at ss_cold; l = 1.5 trades gain against the mirror pole
-xldm  mir   mir   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=9   l=1.5  nf=1 as=2.61  ad=2.61  ps=18.58 pd=18.58
-xldf  first mir   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=9   l=1.5  nf=1 as=2.61  ad=2.61  ps=18.58 pd=18.58
+* mismatch draw and would give the offset of a single 5/1 device.
+xinn1  mir   inn   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=1    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
+xinn2  mir   inn   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=1    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
+xinn3  mir   inn   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=1    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
+xinn4  mir   inn   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=1    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
+xinn5  mir   inn   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=1    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
+xinn6  mir   inn   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=1    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
+xinn7  mir   inn   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=1    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
+xinn8  mir   inn   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=1    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
+xinp1  first inp   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=1    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
+xinp2  first inp   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=1    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
+xinp3  first inp   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=1    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
+xinp4  first inp   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=1    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
+xinp5  first inp   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=1    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
+xinp6  first inp   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=1    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
+xinp7  first inp   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=1    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
+xinp8  first inp   tail vss  sky130_fd_pr__nfet_01v8_lvt w=5   l=1    nf=1 as=1.45  ad=1.45  ps=10.58 pd=10.58
+* lvt load keeps first at vdd - 0.7 V at ss_cold; l = 0.8 puts the mirror pole
+* well above the loop's crossing
+xldm  mir   mir   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=9   l=0.8  nf=1 as=2.61  ad=2.61  ps=18.58 pd=18.58
+xldf  first mir   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=9   l=0.8  nf=1 as=2.61  ad=2.61  ps=18.58 pd=18.58
 
 * ------------------------------------------------------------------------------
 * Second stage and compensation
 * ------------------------------------------------------------------------------
-* driver 50/0.6 sets gm2 for the second pole into about 4 pF
-xdrv  out   first vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.6  nf=1 as=2.436 ad=2.436 ps=17.38 pd=17.38 m=6
+* driver 50/0.5 sets gm2 for the second pole into about 4 pF
+xdrv  out   first vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.5  nf=1 as=2.436 ad=2.436 ps=17.38 pd=17.38 m=6
 * Rz (about 4.6 kOhm) tracks 1/gm2 through the constant-gm bias; Cc about
-* 1.0 pF, for 40 MHz of GBW on the core's load at ss_cold
+* 0.93 pF, for 46 MHz of GBW on the core's load at ss_cold
 xrz   first zero  vss  sky130_fd_pr__res_high_po  w=0.35 l=4.5
-xcc   zero  out   sky130_fd_pr__cap_mim_m3_1      w=22.3 l=22.3
+xcc   zero  out   sky130_fd_pr__cap_mim_m3_1      w=21.3 l=21.3
 
 * ------------------------------------------------------------------------------
 * Power-down clamps
