@@ -36,13 +36,14 @@ xr16  b7   b8   vss  sky130_fd_pr__res_high_po w=0.69 l=42
 xr17  b8   b9   vss  sky130_fd_pr__res_high_po w=0.69 l=42
 xr18  b9   vss  vss  sky130_fd_pr__res_high_po w=0.69 l=42
 
+* one dummy unit at each end of the row
+xdum1 vss  vss  vss  sky130_fd_pr__res_high_po w=0.69 l=42
+xdum2 vss  vss  vss  sky130_fd_pr__res_high_po w=0.69 l=42
+
 * ------------------------------------------------------------------------------
 * Decoupling
 * ------------------------------------------------------------------------------
 * about 1.5 pF, for a time constant near 0.15 us with the 89 kOhm source
 xdec  vcm  vss  sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-
-* wire load estimate
-cw1   vcm  vss  20f
 
 .ends kurtau_vcm
