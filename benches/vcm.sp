@@ -19,19 +19,19 @@ xbpd  pd_a  0 0 vdd vdd pd sky130_fd_sc_hd__buf_2
 * Block and its load
 * ------------------------------------------------------------------------------
 * vcm drives the non-inverting half of each OTA's input pair, eight lvt
-* devices of 5/2 um, each half carrying half of its tail current. The core
+* devices of 5/1 um, each half carrying half of its tail current. The core
 * takes vcm through its port alone.
 xdut  vdd   0 pd vcm kurtau_vcm
 
 .subckt pairhalf vdd vcm tail
-xin1  vdd   vcm tail 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=2 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xin2  vdd   vcm tail 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=2 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xin3  vdd   vcm tail 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=2 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xin4  vdd   vcm tail 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=2 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xin5  vdd   vcm tail 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=2 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xin6  vdd   vcm tail 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=2 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xin7  vdd   vcm tail 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=2 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xin8  vdd   vcm tail 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=2 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xin1  vdd   vcm tail 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xin2  vdd   vcm tail 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xin3  vdd   vcm tail 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xin4  vdd   vcm tail 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xin5  vdd   vcm tail 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xin6  vdd   vcm tail 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xin7  vdd   vcm tail 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xin8  vdd   vcm tail 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=1 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 .ends pairhalf
 
 * half tails: integrators, inverter, park buffer
