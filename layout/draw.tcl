@@ -201,3 +201,22 @@ proc finish {cell out} {
     lef write $out/$cell.lef -hide
     puts "$cell: [box values] written to $out/$cell.gds and $out/$cell.lef"
 }
+
+# ------------------------------------------------------------------------------
+# kurtau_bias: metal 3 risers
+# ------------------------------------------------------------------------------
+# A vertical metal 3 link between two points on metal 2, and a contact on a
+# vertical metal 1 strip led sideways (side -1 or 1) on metal 2 into one.
+
+proc m3link {x y1 y2} {
+    stack $x $y1 m2 m3
+    vwire m3 $x $y1 $y2 0.3
+    stack $x $y2 m2 m3
+}
+
+proc riser {x y side top} {
+    set jog [expr {round(($x + $side * 0.7) * 100.0) / 100.0}]
+    via via1 $x $y {0 0.06} {0 0.06}
+    hwire m2 $y $x $jog 0.26
+    m3link $jog $y $top
+}

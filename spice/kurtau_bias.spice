@@ -16,7 +16,8 @@ xpdn  pdb  pd   vss  vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.5  nf=1 as=0.14
 * Every pmos source sits on vddi behind one regular-Vt switch, because the lvt
 * mirrors leak tens of nA at ff_hot in power-down. The drop (about 20 mV) is
 * common to core and outputs, so the ratios hold.
-xhdr  vddi pd   vdd  vdd  sky130_fd_pr__pfet_01v8     w=20   l=0.5  nf=1 as=5.8   ad=5.8   ps=40.58 pd=40.58
+* Four fingers of 5 um, sources outside.
+xhdr  vddi pd   vdd  vdd  sky130_fd_pr__pfet_01v8     w=20   l=0.5  nf=4 as=4.35  ad=2.9   ps=31.74 pd=21.16
 
 * ------------------------------------------------------------------------------
 * Beta-multiplier core
@@ -69,7 +70,19 @@ xocp  ibias_cmp  pg vddi vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 as=0.58 ad
 * the limiter must carry goes as 1/R of the ring, so a reference of 1/R keeps
 * the amplitude off the resistor corner, where a beta-multiplier copy (1/R^2)
 * moved it by 12 mV. Its rise with the supply also offsets that of the tap.
-xrlim vddi ibias_lim vss sky130_fd_pr__res_high_po w=0.35 l=600
+* 600 um in all, drawn as twelve series segments of 50 um.
+xrlim1  vddi      lim1      vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrlim2  lim1      lim2      vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrlim3  lim2      lim3      vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrlim4  lim3      lim4      vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrlim5  lim4      lim5      vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrlim6  lim5      lim6      vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrlim7  lim6      lim7      vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrlim8  lim7      lim8      vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrlim9  lim8      lim9      vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrlim10 lim9      lim10     vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrlim11 lim10     lim11     vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrlim12 lim11     ibias_lim vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 * ------------------------------------------------------------------------------
 * Power-down clamps
@@ -81,10 +94,18 @@ xof3  st   pd   vss  vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1 as=0.14
 xof4  vddi pd   vss  vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.5  nf=1 as=0.145 ad=0.145 ps=1.58  pd=1.58
 
 * ------------------------------------------------------------------------------
-* Wire load estimates
+* Dummies
 * ------------------------------------------------------------------------------
-cw1   pg   vss  20f
-cw2   ng   vss  10f
-cw3   vddi vss  20f
+* ends of the core row and of both output rows
+xdum_c0  vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xdum_c1  vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xdum_1l  vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xdum_1r  vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xdum_2l  vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xdum_2r  vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* ends of the core nfet group
+xdum_n0  vss vss vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xdum_n1  vss vss vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 .ends kurtau_bias
