@@ -14,10 +14,14 @@ xtail    tail   ibias  vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=4 as=0.58 
 * ------------------------------------------------------------------------------
 * Input pair
 * ------------------------------------------------------------------------------
-* lvt for headroom at vcm = 0.9 V, 32 um2 each for a few mV of offset,
-* 2 fingers of 4 um with the drain on the shared middle strip
-xinp     drainp inp    tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58
-xinn     drainn inn    tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58
+* lvt for headroom at vcm = 0.9 V, 8/0.5 a side, drawn as two separate
+* fingers of 4 um a side in the order A B B A between two dummies
+xinp1    drainp inp    tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xinp2    drainp inp    tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xinn1    drainn inn    tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xinn2    drainn inn    tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xdum1    vss    vss    vss  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xdum2    vss    vss    vss  vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * ------------------------------------------------------------------------------
 * Hysteresis load
@@ -64,17 +68,5 @@ xoffn    drainn pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.5 nf=1 as=0.29  ad
 xoffst   stage  pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.5 nf=1 as=0.29  ad=0.29  ps=2.58 pd=2.58
 xoffmir  mirror pd  vss vss sky130_fd_pr__nfet_01v8 w=1   l=0.5 nf=1 as=0.29  ad=0.29  ps=2.58 pd=2.58
 xoffbias ibias  pd  vss vss sky130_fd_pr__nfet_01v8 w=1   l=0.5 nf=1 as=0.29  ad=0.29  ps=2.58 pd=2.58
-
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-cibias   ibias   vss 20f
-ctail    tail    vss 5f
-cdrainp  drainp  vss 5f
-cdrainn  drainn  vss 5f
-cmirror  mirror  vss 5f
-cstage   stage   vss 5f
-cpdb     pdb     vss 5f
-cout     out     vss 10f
 
 .ends kurtau_cmp
