@@ -14,293 +14,270 @@ source layout/draw.tcl
 # ------------------------------------------------------------------------------
 # Floor plan
 # ------------------------------------------------------------------------------
-# One row of nfets at the bottom on the vss rail and one of pfets at the top
-# on the vdd rail, each device a one-finger generator cell in its own guard
-# ring. The input pair stands A B B A between two dummies on the axis x = 0,
-# and the load row above it holds the cross-coupled pair at the axis, then
-# the diodes, the power-down pull-ups and the output copies, the right half
-# drawn as the mirror image of the left. The output stage's mirror and sink
-# stand right of the input pair under their copies. Every other terminal
-# reaches its net's metal 2 track in the channel between the rows through a
-# metal 3 stub. Nets of the load row take the upper tracks and the others
-# the lower ones, and nets whose spans do not overlap share a track.
+# Three rows of multi-finger generator cells without rings, each cell a group
+# of devices sharing diffusion: the pfet loads under the vdd rail, the input
+# pair A A B B B B A A between two dummies, and the tail, mirror and switch
+# row on the vss rail. Channel A between the upper rows holds the metal 2
+# tracks of the load row's nets, channel B those of the input gates and the
+# bias. Strips on a rail run to it in metal 1, gates and the input pair's
+# strips reach their track in metal 1, every other strip in metal 3.
 
-set gap     0.4
-set nfet_y  0.0
-set pitch   0.8
-set upper   {drainp drainn stage pdb buffer2}
-set lower   {tail inp inn mirror ibias pd buffer1 out}
+set y_vss   0.4
+set y_low   1.4
+set y_input 7.45
+set y_load  15.8
+set y_vdd   18.2
 
-# name kind w l drain gate source
-set input_row {
-    {xdum1  nfet_01v8_lvt 4 0.5 vss    vss vss}
-    {xinp1  nfet_01v8_lvt 4 0.5 drainp inp tail}
-    {xinn1  nfet_01v8_lvt 4 0.5 drainn inn tail}
-    {xinn2  nfet_01v8_lvt 4 0.5 drainn inn tail}
-    {xinp2  nfet_01v8_lvt 4 0.5 drainp inp tail}
-    {xdum2  nfet_01v8_lvt 4 0.5 vss    vss vss}
+# name kind w l nf x row, strips left to right, gates left to right
+set groups {
+    {pdp     pfet_01v8     1   0.5 1 -8.395 load  {pdb vdd}
+        {pd}}
+    {loadp   pfet_01v8     1   0.5 6 -4.79  load  {tail vdd mirror vdd drainp vdd drainp}
+        {pdb drainp drainp pdb drainp drainp}}
+    {cross   pfet_01v8     1.6 0.5 4  0     load  {vdd drainp vdd drainn vdd}
+        {drainn drainn drainp drainp}}
+    {loadn   pfet_01v8     1   0.5 6  4.79  load  {drainn vdd drainn vdd stage vdd stage}
+        {drainn drainn pdb drainn drainn pdb}}
+    {invp    pfet_01v8     1   0.3 4 11.165 load  {buffer1 vdd out vdd buffer2}
+        {stage buffer2 buffer2 buffer1}}
+    {dummy1  nfet_01v8_lvt 2   0.5 2 -4.79  input {vss vss vss}
+        {vss vss}}
+    {pair    nfet_01v8_lvt 2   0.5 8  0     input {tail drainp tail drainn tail drainn tail drainp tail}
+        {inp inp inn inn inn inn inp inp}}
+    {dummy2  nfet_01v8_lvt 2   0.5 2  4.79  input {vss vss vss}
+        {vss vss}}
+    {pdn     nfet_01v8     0.5 0.5 1 -9.185 low   {vss pdb}
+        {pd}}
+    {offs    nfet_01v8     1   0.5 2 -7.1   low   {mirror vss ibias}
+        {pd pd}}
+    {tails   nfet_01v8     2   2   5  0     low   {ibias vss tail vss tail vss}
+        {ibias ibias ibias ibias ibias}}
+    {mirrors nfet_01v8     2   1   2  7.855 low   {mirror vss stage}
+        {mirror mirror}}
+    {invn    nfet_01v8     0.5 0.3 4 11.165 low   {buffer1 vss out vss buffer2}
+        {stage buffer2 buffer2 buffer1}}
 }
-set nfet_left {
-    {xtail2   nfet_01v8 2   2   tail   ibias vss}
-    {xtail1   nfet_01v8 2   2   tail   ibias vss}
-    {xtail3   nfet_01v8 2   2   tail   ibias vss}
-    {xtail4   nfet_01v8 2   2   tail   ibias vss}
-    {xbias    nfet_01v8 2   2   ibias  ibias vss}
-    {xoffbias nfet_01v8 1   0.5 ibias  pd    vss}
-    {xpdn     nfet_01v8 0.5 0.5 pdb    pd    vss}
+
+# channel, net and track height
+set tracks {
+    B ibias  4.2   B pd      4.8   B mirror  5.4   B inn     6.0   B inp   6.6
+    A tail  10.0   A stage  10.6   A out    11.2   A buffer1 11.8  A buffer2 12.4
+    A pdb   13.0   A pd     13.6   A drainp 14.4   A drainn  15.0
 }
-set nfet_right {
-    {xsink    nfet_01v8 2   1   stage   mirror  vss}
-    {xmirror  nfet_01v8 2   1   mirror  mirror  vss}
-    {xoffmir  nfet_01v8 1   0.5 mirror  pd      vss}
-    {xinv1n   nfet_01v8 0.5 0.3 buffer1 stage   vss}
-    {xinv2n   nfet_01v8 0.5 0.3 buffer2 buffer1 vss}
-    {xinv3n   nfet_01v8 1   0.3 out     buffer2 vss}
-}
-set load_row {
-    {xoutp   pfet_01v8 2   0.5 mirror drainp vdd}
-    {xoffp   pfet_01v8 1   0.5 drainp pdb    vdd}
-    {xdiodep pfet_01v8 2   0.5 drainp drainp vdd}
-    {xcrossp pfet_01v8 3.2 0.5 drainp drainn vdd}
-    {xcrossn pfet_01v8 3.2 0.5 drainn drainp vdd}
-    {xdioden pfet_01v8 2   0.5 drainn drainn vdd}
-    {xoffn   pfet_01v8 1   0.5 drainn pdb    vdd}
-    {xoutn   pfet_01v8 2   0.5 stage  drainn vdd}
-}
-set pfet_left {
-    {xofftail pfet_01v8 1 0.5 tail pdb vdd}
-    {xpdp     pfet_01v8 1 0.5 pdb  pd  vdd}
-}
-set pfet_right {
-    {xoffst pfet_01v8 1 0.5 stage   pdb     vdd}
-    {xinv1p pfet_01v8 1 0.3 buffer1 stage   vdd}
-    {xinv2p pfet_01v8 1 0.3 buffer2 buffer1 vdd}
-    {xinv3p pfet_01v8 2 0.3 out     buffer2 vdd}
-}
+foreach {channel net y} $tracks { set track($channel,$net) $y }
+
+# Nets that change channel do so in metal 3 at these x.
+set jumps {pd -10.3 A B}
+
+set left  -10.8
+set right  13.4
 
 # ------------------------------------------------------------------------------
-# Devices
+# Wiring records
 # ------------------------------------------------------------------------------
-# The generator puts the source and drain contacts L + 0.29 um apart. An
-# nfet's source and drain leave on metal 2 to pins left and right, its gate
-# to a pin between them. A pfet's drain pin sits on its contact and its gate
-# pin 0.85 um left of it. A pin on vdd or vss runs to its rail, any other
-# joins its track. A mirrored device has its pins the other way round.
+# Every rectangle of metal drawn here or by a generator is kept with its net,
+# so that clashes between nets are found before the layout is written.
 
-proc footprint {l} {
-    set half [expr {($l + 0.29) / 2.0}]
-    list [expr {$half + 2.05}] [expr {$half + 1.15}]
+set shapes {}
+proc keep {layer net x1 y1 x2 y2} {
+    lappend ::shapes [list $layer $net [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] \
+        [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]]
+    rect $layer $x1 $y1 $x2 $y2
+}
+proc vline {layer net x y1 y2 width} {
+    set h [expr {$width / 2.0}]
+    keep $layer $net [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+proc pad1 {net x y} {
+    keep m1 $net [expr {$x - 0.13}] [expr {$y - 0.19}] [expr {$x + 0.13}] [expr {$y + 0.19}]
+    keep m2 $net [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    via via1 $x $y {0 0.06} {0.06 0.06}
+}
+proc pad2 {net x y} {
+    keep m2 $net [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    keep m3 $net [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    via via2 $x $y {0.06 0.06} {0.11 0.11}
 }
 
-# pins as net, x and y in the device's own frame
-proc terminals {device} {
-    lassign $device name kind w l d g s
-    set nfet [string match nfet* $kind]
-    set x1 [expr {($l + 0.29) / 2.0}]
-    set top [expr {$w / 2.0 + ($nfet ? 0.275 : 0.32)}]
-    set xg [expr {$nfet ? -$x1 - 0.9 : $x1 - 0.85}]
-    set xd [expr {$nfet ? $x1 + 0.9 : $x1}]
-    list $s [expr {-$x1 - 1.8}] 0 $g $xg $top $d $xd 0
+set reach {}
+proc touch {channel net x} { dict lappend ::reach $channel,$net $x }
+
+# ------------------------------------------------------------------------------
+# Groups
+# ------------------------------------------------------------------------------
+# The generator centres a cell on its diffusion and gate contacts, so the
+# diffusion sits off the origin by the amounts below.
+
+proc group {item} {
+    lassign $item name kind w l nf x row strips gates
+    set pfet [string match pfet* $kind]
+    set low [expr {$row eq "low"}]
+    set bottom [set ::y_$row]
+    set shift [expr {$pfet ? 0.18 : ($low ? -0.155 : 0.155)}]
+    set y0 [expr {$bottom + $w / 2.0 - $shift}]
+    set top [expr {$bottom + $w}]
+    set gate_y [expr {$low ? $top + 0.275 : $bottom - ($pfet ? 0.32 : 0.275)}]
+
+    box values 0 0 0 0
+    set before [cellname list children kurtau_cmp]
+    magic::gencell sky130::sky130_fd_pr__$kind $name w $w l $l nf $nf guard 0 \
+        topc $low botc [expr {!$low}]
+    set key "$kind $w $l $nf $low"
+    foreach c [cellname list children kurtau_cmp] {
+        if {$c ni $before} { set ::defs($key) $c }
+    }
+    load $::defs($key)
+    select top cell
+    lassign [box values] cx cy
+    load kurtau_cmp
+    select cell $name
+    move to [expr {[grid $x] + $cx}] [expr {[grid $y0] + $cy}]
+    select clear
+
+    set pitch [expr {$l + 0.29}]
+    set k 0
+    foreach net $strips {
+        set sx [expr {$x + ($k - $nf / 2.0) * $pitch}]
+        lappend ::shapes [list m1 $net [expr {$sx - 0.115}] $bottom [expr {$sx + 0.115}] $top]
+        strip $row $net $sx $bottom $top
+        incr k
+    }
+    set k 0
+    foreach net $gates {
+        set gx [expr {$x + ($k + 0.5 - $nf / 2.0) * $pitch}]
+        lappend ::shapes [list m1 $net [expr {$gx - 0.13}] [expr {$gate_y - 0.115}] \
+            [expr {$gx + 0.13}] [expr {$gate_y + 0.115}]]
+        gate $row $net $gx $gate_y
+        incr k
+    }
 }
 
-set plan  {}
-set spots {}
-set pins  {}
-set boxes {}
-
-# A pfet's gate and drain pins keep 0.8 um from every pin already planned
-# that is not on vss, whatever the tracks turn out to be.
-proc fits {device x} {
-    if {![string match pfet* [lindex $device 1]]} { return 1 }
-    foreach {net px py} [lrange [terminals $device] 3 end] {
-        foreach spot $::spots {
-            lassign $spot other ox
-            set dx [expr {abs($x + $px - $ox)}]
-            if {$other ne "vss" && $dx < 0.8 - 1e-6 && ($other ne $net || $dx > 1e-6)} { return 0 }
+# Strips on a rail run to it. The input pair's strips rise to channel A in
+# metal 1, and every other strip joins its tracks through a metal 3 column.
+# A dummy's strips and gates are strapped in metal 2 and its middle strip
+# drops to vss in metal 3.
+proc strip {row net x bottom top} {
+    set mid [expr {($bottom + $top) / 2.0}]
+    if {$row eq "load" && $net eq "vdd"} { vline m1 vdd $x $top [expr {$::y_vdd + 0.4}] 0.23; return }
+    if {$row eq "low" && $net eq "vss"} { vline m1 vss $x [expr {$::y_vss - 0.4}] $bottom 0.23; return }
+    if {$row eq "input" && $net ne "vss"} {
+        set y $::track(A,$net)
+        vline m1 $net $x $top [expr {$y + 0.19}] 0.23
+        pad1 $net $x $y
+        touch A $net $x
+        return
+    }
+    pad1 $net $x $mid
+    if {$net eq "vss"} { return }
+    set ends [list $mid]
+    foreach channel {A B} {
+        if {[info exists ::track($channel,$net)]} {
+            set y $::track($channel,$net)
+            lappend ends $y
+            pad2 $net $x $y
+            touch $channel $net $x
         }
     }
-    return 1
+    pad2 $net $x $mid
+    vline m3 $net $x [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends] 0.3
 }
 
-proc plan {device x flip} {
-    lappend ::plan [list $device $x $flip]
-    foreach {net px py} [terminals $device] {
-        lappend ::spots [list $net [expr {$flip ? $x - $px : $x + $px}]]
-    }
-}
-
-# Devices side by side from x, to the right or to the left. A pfet moves on
-# in 50 nm steps until its pins clear those already planned.
-proc lineup {devices x way} {
-    foreach device $devices {
-        lassign [footprint [lindex $device 3]] left right
-        set x [expr {$x + $way * ($::gap + ($way > 0 ? $left : $right))}]
-        while {![fits $device $x]} { set x [expr {$x + $way * 0.05}] }
-        plan $device $x 0
-        set x [expr {$x + $way * ($way > 0 ? $right : $left)}]
-    }
-    return $x
-}
-
-# rows of equal steps, the right half mirrored
-proc centred {devices} {
-    set n [llength $devices]
-    lassign [footprint [lindex $devices 0 3]] left right
-    set step [expr {$left + $right + $::gap}]
-    for {set k 0} {$k < $n} {incr k} {
-        set x [expr {($k - ($n - 1) / 2.0) * $step}]
-        plan [lindex $devices $k] $x [expr {$x > 0}]
-    }
-    expr {($n - 1) / 2.0 * $step + $left}
-}
-
-proc mos {device x flip} {
-    lassign $device name kind w l d g s
-    set nfet [string match nfet* $kind]
-    set y [expr {$nfet ? $::nfet_y : $::pfet_y}]
-    set anchor [expr {$nfet ? "bottom" : "top"}]
-    set ring [expr {$nfet ? "viagb" : "viagt"}]
-    set box [place sky130_fd_pr__$kind $name [list w $w l $l nf 1 guard 1 $ring 100] $x $y $flip 0 $anchor]
-    lappend ::boxes [list $nfet $box]
-    lassign [terminals $device] - xs - - xg top - xd
-    set x1 [expr {($l + 0.29) / 2.0}]
-
-    via via1 [expr {-$x1}] 0 {0 0.06} {0 0.06}
-    via via1 $x1 0 {0 0.06} {0 0.06}
-    hwire m2 0 [expr {-$x1 - 2.0}] [expr {-$x1}] 0.26
-    if {$nfet} { hwire m2 0 $x1 [expr {$x1 + 1.1}] 0.26 }
-    via via1 0 $top {0.06 0} {0.06 0}
-    hwire m1 [expr {-$top}] -0.2 0.2 0.23
-    if {$nfet} {
-        hwire m2 $top $xg 0.13 0.26
+# Gates reach the nearer channel in metal 1. The inverters' gates run on
+# from the pfet row to their twins in the nfet row.
+proc gate {row net x y} {
+    if {$net eq "vss"} { pad1 vss $x $y; return }
+    if {$row eq "low" && $net in {stage buffer1 buffer2}} return
+    set channel [expr {$row eq "load" ? "A" : "B"}]
+    set ty $::track($channel,$net)
+    if {$row eq "load" && $net in {stage buffer1 buffer2}} {
+        vline m1 $net $x [expr {$::y_low + 0.5 + 0.16}] $y 0.23
     } else {
-        rect m2 [expr {$xg - 0.2}] [expr {$top - 0.2}] 0.19 [expr {$top + 0.2}]
+        vline m1 $net $x $ty $y 0.23
     }
-    foreach {net px py} [terminals $device] {
-        lappend ::pins [list $net {*}[map $px $py]]
+    pad1 $net $x $ty
+    touch $channel $net $x
+}
+
+foreach item $groups { group $item }
+
+# dummy straps and drops
+foreach name {dummy1 dummy2} x {-4.79 4.79} {
+    set mid [expr {$y_input + 1.0}]
+    set low [expr {$y_input - 0.275}]
+    keep m2 vss [expr {$x - 0.98}] [expr {$mid - 0.2}] [expr {$x + 0.98}] [expr {$mid + 0.2}]
+    keep m2 vss [expr {$x - 0.585}] [expr {$low - 0.2}] [expr {$x + 0.585}] [expr {$low + 0.2}]
+    pad2 vss $x $mid
+    pad2 vss $x $low
+    pad2 vss $x $y_vss
+    vline m3 vss $x $y_vss $mid 0.3
+    stack $x $y_vss m1 m2
+}
+
+# channel changes
+foreach {net x from to} $jumps {
+    foreach channel [list $from $to] {
+        pad2 $net $x $track($channel,$net)
+        touch $channel $net $x
     }
-    identity
+    vline m3 $net $x $track($to,$net) $track($from,$net) 0.3
 }
 
 # ------------------------------------------------------------------------------
-# Rows and channel
+# Tracks, rails and taps
 # ------------------------------------------------------------------------------
 
-set edge [centred $input_row]
-set nfet_left_x  [lineup $nfet_left [expr {-$edge}] -1]
-set nfet_right_x [lineup $nfet_right $edge 1]
-set edge [centred $load_row]
-set pfet_left_x  [lineup $pfet_left [expr {-$edge}] -1]
-set pfet_right_x [lineup $pfet_right $edge 1]
-set left  [expr {min($nfet_left_x, $pfet_left_x) - 1.0}]
-set right [expr {max($nfet_right_x, $pfet_right_x) + 1.0}]
-
-# Tracks are packed from the top for the upper nets and from the bottom for
-# the lower ones. Ports run out to the cell's edge.
-foreach spot $spots {
-    lassign $spot net x
-    if {$net ni {vdd vss}} { dict lappend reach $net $x }
-}
-proc span {net} {
-    set xs [dict get $::reach $net]
-    set a [expr {$net in {inp inn ibias pd} ? $::left : [tcl::mathfunc::min {*}$xs] - 0.2}]
-    set b [expr {$net eq "out" ? $::right : [tcl::mathfunc::max {*}$xs] + 0.2}]
-    list $a $b
-}
-proc pack {nets} {
-    set rows {}
-    foreach net $nets {
-        lassign [span $net] a b
-        for {set k 0} {$k < [llength $rows]} {incr k} {
-            set free 1
-            foreach other [lindex $rows $k] {
-                lassign [span $other] c d
-                if {$a < $d + 0.6 && $c < $b + 0.6} { set free 0 }
-            }
-            if {$free} break
-        }
-        if {$k == [llength $rows]} { lappend rows {} }
-        lset rows $k end+1 $net
-    }
-    return $rows
-}
-set rows [concat [pack $lower] [lreverse [pack $upper]]]
-
-proc draw {kind} {
-    foreach item $::plan {
-        lassign $item device x flip
-        if {[string match $kind* [lindex $device 1]]} { mos $device $x $flip }
-    }
+dict for {key xs} $reach {
+    lassign [split $key ,] channel net
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+    if {$channel eq "B" && $net in {pd ibias inp inn}} { set x1 $left }
+    if {$net eq "out"} { set x2 $right }
+    set y $track($channel,$net)
+    keep m2 $net $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
 }
 
-draw nfet
-set nfet_top [tcl::mathfunc::max {*}[lmap item $boxes {lindex $item 1 3}]]
-set vss_rail [expr {$nfet_y + 0.265}]
-
-set channel_y [expr {$nfet_top + 1.0}]
-set k 0
-foreach row $rows {
-    foreach net $row { set track($net) [expr {$channel_y + 0.45 + $k * $pitch}] }
-    incr k
+proc tap {diff contact y} {
+    rect $diff    [expr {$::left + 0.3}] [expr {$y - 0.25}] [expr {$::right - 0.3}] [expr {$y + 0.25}]
+    rect $contact [expr {$::left + 0.5}] [expr {$y - 0.085}] [expr {$::right - 0.5}] [expr {$y + 0.085}]
+    rect li       [expr {$::left + 0.42}] [expr {$y - 0.085}] [expr {$::right - 0.42}] [expr {$y + 0.085}]
+    rect mcon     [expr {$::left + 0.5}] [expr {$y - 0.085}] [expr {$::right - 0.5}] [expr {$y + 0.085}]
 }
-set channel_top [expr {$channel_y + $k * $pitch}]
-set pfet_y [expr {$channel_top + 1.0 + 5.4}]
-set vdd_rail [expr {$pfet_y - 0.265}]
-
-draw pfet
-
-# one well over the pfet row
-set pfet_boxes [lmap item $boxes {expr {[lindex $item 0] ? [continue] : [lindex $item 1]}}]
-set well_x1 [tcl::mathfunc::min {*}[lmap b $pfet_boxes {lindex $b 0}]]
-set well_y1 [tcl::mathfunc::min {*}[lmap b $pfet_boxes {lindex $b 1}]]
-set well_x2 [tcl::mathfunc::max {*}[lmap b $pfet_boxes {lindex $b 2}]]
-rect nwell [expr {$well_x1 - 0.2}] [expr {$well_y1 - 0.2}] [expr {$well_x2 + 0.2}] [expr {$pfet_y + 0.2}]
+tap psd psc $y_vss
+tap nsd nsc $y_vdd
+keep m1 vss $left [expr {$y_vss - 0.4}] $right [expr {$y_vss + 0.4}]
+keep m1 vdd $left [expr {$y_vdd - 0.4}] $right [expr {$y_vdd + 0.4}]
+rect nwell $left [expr {$y_load - 0.9}] $right [expr {$y_vdd + 0.7}]
 
 # ------------------------------------------------------------------------------
-# Stubs
-# ------------------------------------------------------------------------------
-# A stub is the metal 3 from a pin to its track or rail. Stubs keep 0.8 um
-# between centres where they overlap along y, those of one net too, because
-# their via pads would stand too close.
-
-proc stub {item} {
-    lassign $item net x y
-    switch $net {
-        vss     { set end $::vss_rail }
-        vdd     { set end $::vdd_rail }
-        default { set end $::track($net) }
-    }
-    list $net $x [expr {min($y, $end)}] [expr {max($y, $end)}]
-}
-
-proc clash {a b} {
-    lassign $a na xa a1 a2
-    lassign $b nb xb b1 b2
-    set dx [expr {abs($xa - $xb)}]
-    expr {($na ne $nb || $dx > 1e-6) && $dx < 0.8 - 1e-6 && $a1 < $b2 + 0.55 && $b1 < $a2 + 0.55}
-}
-
-# ------------------------------------------------------------------------------
-# Wiring
+# Clash check
 # ------------------------------------------------------------------------------
 
-foreach item $pins {
-    lassign [stub $item] net x y1 y2
-    lassign $item net px py
-    stack $px $py m2 m3
-    vwire m3 $x $y1 $y2 0.3
-    switch $net {
-        vss     { stack $x $vss_rail m1 m3 }
-        vdd     { stack $x $vdd_rail m1 m3 }
-        default { stack $x $track($net) m2 m3 }
-    }
-}
-
+array set spacing {m1 0.14 m2 0.14 m3 0.3}
 set clashes 0
-foreach a $pins {
-    foreach b $pins {
-        if {[clash [stub $a] [stub $b]]} {
-            puts stderr "clash: [stub $a] with [stub $b]"
+set n [llength $shapes]
+for {set i 0} {$i < $n} {incr i} {
+    lassign [lindex $shapes $i] la na ax1 ay1 ax2 ay2
+    for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+        lassign [lindex $shapes $j] lb nb bx1 by1 bx2 by2
+        if {$la ne $lb} continue
+        set gap [expr {max($bx1 - $ax2, $ax1 - $bx2, $by1 - $ay2, $ay1 - $by2)}]
+        if {$na eq $nb && $gap < 1e-6} continue
+        if {$na eq $nb && $gap < $spacing($la) - 1e-6} {
+            set y1 [expr {max($ay1, $by1)}]
+            set y2 [expr {min($ay2, $by2)}]
+            set x1 [expr {max($ax1, $bx1)}]
+            set x2 [expr {min($ax2, $bx2)}]
+            if {$y1 < $y2} {
+                rect $la [expr {min($ax2, $bx2)}] $y1 [expr {max($ax1, $bx1)}] $y2
+            } elseif {$x1 < $x2} {
+                rect $la $x1 [expr {min($ay2, $by2)}] $x2 [expr {max($ay1, $by1)}]
+            } else {
+                rect $la [expr {min($ax1, $bx1)}] [expr {min($ay1, $by1)}] [expr {max($ax2, $bx2)}] [expr {max($ay2, $by2)}]
+            }
+            continue
+        }
+        if {$gap < $spacing($la) - 1e-6} {
+            puts stderr "clash: [lindex $shapes $i] with [lindex $shapes $j]"
             incr clashes
         }
     }
@@ -310,26 +287,17 @@ if {$clashes} {
     exit 1
 }
 
-# tracks
-foreach net [concat $upper $lower] {
-    hwire m2 $track($net) {*}[span $net] 0.3
-}
-
-# rails, 1.2 um of metal 1 along the rings
-rect m1 $left [expr {$vss_rail - 1.2}] $right [expr {$vss_rail + 0.145}]
-rect m1 $left [expr {$vdd_rail - 0.145}] $right [expr {$vdd_rail + 1.2}]
-
 # ==============================================================================
 # Ports
 # ==============================================================================
 
-pinlabel vdd   1 [expr {$left + 0.3}] [expr {$vdd_rail + 0.6}] m1
-pinlabel vss   2 [expr {$left + 0.3}] [expr {$vss_rail - 0.6}] m1
-pinlabel pd    3 [expr {$left + 0.3}] $track(pd) m2
-pinlabel ibias 4 [expr {$left + 0.3}] $track(ibias) m2
-pinlabel inp   5 [expr {$left + 0.3}] $track(inp) m2
-pinlabel inn   6 [expr {$left + 0.3}] $track(inn) m2
-pinlabel out   7 [expr {$right - 0.3}] $track(out) m2
+pinlabel vdd   1 [expr {$left + 0.3}] $y_vdd m1
+pinlabel vss   2 [expr {$left + 0.3}] $y_vss m1
+pinlabel pd    3 [expr {$left + 0.95}] $track(B,pd) m2
+pinlabel ibias 4 [expr {$left + 0.3}] $track(B,ibias) m2
+pinlabel inp   5 [expr {$left + 0.95}] $track(B,inp) m2
+pinlabel inn   6 [expr {$left + 0.3}] $track(B,inn) m2
+pinlabel out   7 [expr {$right - 0.3}] $track(A,out) m2
 
 # ==============================================================================
 # Output
