@@ -87,7 +87,7 @@ datasheet: rtl gds $(MODULE_TABLE) $(CORE_TABLE) $(BANK_TABLE) $(RBANK_TABLE)
 MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE    := build/layout/kurtau_core.gds
-BLOCKS  := kurtau_bias kurtau_vcm
+BLOCKS  := kurtau_bias kurtau_vcm kurtau_cmp
 DRAWN   := $(CORE) build/layout/kurtau_bank.gds build/layout/kurtau_rbank.gds $(BLOCKS:%=build/layout/%.gds)
 
 # Magic goes on after an error in a batch script, so the old GDS is removed
