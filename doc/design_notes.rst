@@ -396,3 +396,91 @@ the transient would be cheaper, but it restarts the co-simulated sequencer
 (DRC, LVS and extraction of 528 units, about 4 minutes) run after the others.
 The time stands in ``signoff/pending`` against the specification's aim of 30
 minutes.
+
+27. OTA margins before drawing
+------------------------------
+
+The integrator OTA had 39.4 MHz of gain-bandwidth at ss_cold by the stability
+testbench's direct reading and 57.9 degrees of phase margin at ss_cold_low_rc,
+against 44 MHz and 60 degrees wanted before drawing. A smaller Miller
+capacitor (21 um for 22.3 um) gave 44.2 MHz and cost 5 degrees (53.1), so
+the loss was examined one pole at a time with the stability testbench at
+ss_cold and ss_cold_low_rc. The table gives the integrators' worst phase
+margin at ss_cold_low_rc and the direct reading at ss_cold, each against the
+21 um capacitor with nothing else changed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Phase margin
+     - Gain-bandwidth
+   * - none (Rz 0.35 x 4.5, 21 um)
+     - 53.1 deg
+     - 44.2 MHz
+   * - Rz 9 um or 13.5 um long
+     - 39.6 or 15.0 deg
+     - 44.2 MHz
+   * - Rz 3 um or 2 um long
+     - 48.0 or 42.8 deg
+     - 44.2 MHz
+   * - second stage 17% wider, 17% more current
+     - 53.9 deg
+     - 44.5 MHz
+   * - mirror load l = 1.0 for 1.5
+     - 56.3 deg
+     - 43.8 MHz
+   * - input pair l = 1 for 2
+     - 52.9 deg
+     - 49.2 MHz
+   * - driver l = 0.5 for 0.6 (with Rz 3 um)
+     - 51.0 deg (48.0)
+     - 43.9 MHz
+
+The zero resistor was already near its best and the second pole cost little,
+so the excess phase came from the mirror pole, the input pair's gate
+capacitance at the virtual ground, and the driver's gate at the first
+stage's output. The OTA now has its input pair at l = 1, its mirror load at
+l = 0.8, its driver at l = 0.5 and a 21.3 um capacitor, with no change of
+current. On the schematic it reads 46.6 MHz directly and 47.0 MHz by the
+model's fit at ss_cold, and its worst integrator margin is 62.4 degrees at
+ss_cold_low_rc (70.3 at ff_hot, 73.8 at tt). The park buffer has 73.5 degrees
+at ff_hot and the inverter more than 100 everywhere.
+
+28. Logic current from its own activity
+---------------------------------------
+
+The flow's power report gave 130 uA with every input at OpenSTA's default
+activity of 0.1. The flow bench now writes the routed netlist, runs the logic
+testbench on it in Icarus with the kit's cell models, and dumps the ports and
+cell pins of the sequencer from the first measurement's arming edge to VALID
+(36.7 us). report_power reads that VCD, every one of the 2,100 pins is
+annotated, and no pin is left to a default. The current is 133.1 uA, because
+the clock tree and the registers, whose clock pins toggle every cycle in
+either case, carry 97% of it. The rest of the testbench is not run on the
+netlist: with the cell models' unit delays, its check of the outputs 1 ns
+after a reset in mid-measurement reads the outputs before they change.
+
+29. Comparator delay after extraction
+-------------------------------------
+
+The comparator's row holds its delay on the module's 150 mV, 500 kHz signal
+within one 32 MHz clock period (31.25 ns). On the schematic the delay was 25
+to 27 ns. The first layout, with one guard ring a device and every net on a
+long channel between the two rows, read 32.9 to 35.1 ns, because drainp and
+drainn carried 17 fF each and run at 10 uA. Moving the cross-coupled pair to
+the axis and sharing tracks brought them to 15 fF and the delay to 31.9 to
+34.3 ns. The third layout draws the loads and the input pair as shared
+diffusion, three stacked rows with the pair's drains straight under their
+loads, in 24.2 um x 18.9 um for 93.8 um x 21.8 um. drainp and drainn carry
+8 fF, and the delay is 26.3 to 27.1 ns on the extracted netlist.
+
+30. Module testbench's step
+---------------------------
+
+The module testbench limited the transient's step to 5 ns. The comparator's
+edges and the bank probes' 500 kHz sines are resolved by the step control
+without it, so the limit is now 20 ns. At tt, with the divider drawn, the
+counts, code and amplitudes were unchanged, lambda_err_pct moved by 1e-4%
+and abs_err_pct by 0.03%, and the run took 229 s against 313 s with the
+other run of the comparison beside it.
