@@ -6,6 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/kurtau.toml
 RECORDS := doc/records
+BLOCKS  := kurtau_bias kurtau_vcm kurtau_cmp
 
 export PYTHONPATH := $(CURDIR)
 
@@ -77,7 +78,10 @@ $(BANK_TABLE):
 $(RBANK_TABLE):
 	$(SIGNOFF) run signoff/kurtau_rbank.toml
 
-datasheet: rtl gds $(MODULE_TABLE) $(CORE_TABLE) $(BANK_TABLE) $(RBANK_TABLE)
+build/signoff/%/spec/values.csv:
+	$(SIGNOFF) run signoff/$*.toml
+
+datasheet: rtl gds $(MODULE_TABLE) $(CORE_TABLE) $(BANK_TABLE) $(RBANK_TABLE) $(BLOCKS:%=build/signoff/%/spec/values.csv)
 	$(PYTHON) tools/datasheet.py
 
 # ------------------------------------------------------------------------------
@@ -87,7 +91,6 @@ datasheet: rtl gds $(MODULE_TABLE) $(CORE_TABLE) $(BANK_TABLE) $(RBANK_TABLE)
 MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE    := build/layout/kurtau_core.gds
-BLOCKS  := kurtau_bias kurtau_vcm kurtau_cmp
 DRAWN   := $(CORE) build/layout/kurtau_bank.gds build/layout/kurtau_rbank.gds $(BLOCKS:%=build/layout/%.gds)
 
 # Magic goes on after an error in a batch script, so the old GDS is removed

@@ -117,3 +117,30 @@ def test_model_terms_are_read_from_the_command_log(tmp_path, monkeypatch):
         datasheet.model_terms("ss_cold")
     with pytest.raises((datasheet.DatasheetError, datasheet.measure.MeasureError)):
         datasheet.model_terms("tt")
+
+
+LEF = """MACRO kurtau_vcm
+  CLASS BLOCK ;
+  ORIGIN 13.500 26.000 ;
+  SIZE 57.960 BY 56.500 ;
+END kurtau_vcm
+"""
+
+
+def test_cell_size_is_read_from_the_lef(tmp_path):
+    lef = tmp_path / "cell.lef"
+    lef.write_text(LEF)
+    assert datasheet.cell_size(lef) == (57.96, 56.5)
+    assert "57.9 x 56.5" not in datasheet.layout_table({"kurtau_vcm": (57.96, 56.5)})
+    assert "58.0 x 56.5" in datasheet.layout_table({"kurtau_vcm": (57.96, 56.5)})
+
+
+@pytest.mark.parametrize("text", [LEF.replace("SIZE 57.960 BY 56.500 ;", ""), LEF + LEF,
+                                  LEF.replace("57.960", "5x.960"), LEF.replace("56.500", "0.000")])
+def test_garbled_or_missing_lef_size_fails(tmp_path, text):
+    lef = tmp_path / "cell.lef"
+    lef.write_text(text)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.cell_size(lef)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.cell_size(tmp_path / "absent.lef")

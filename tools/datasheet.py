@@ -6,6 +6,7 @@
 
 import csv
 import os
+import re
 import subprocess
 import sys
 import tomllib
@@ -29,10 +30,15 @@ CORNERS = ("tt", "ss_cold", "ff_hot", "ss_cold_low_rc")
 RUN_NAME = "signoff run signoff/kurtau.toml"
 CORE_RUN_NAME = "signoff run signoff/kurtau_core.toml"
 
-SOURCES = {"module": "extracted core and banks", "extracted": "extracted core and banks", "startup": "extracted core",
-           "bank": "extracted bank", "rbank": "extracted resistor bank",
-           "stability": "extracted core", "powerdown": "extracted core", "model": "model",
-           "logic": "RTL in Icarus", "flow": "routed sequencer", "core": "extracted layout"}
+SOURCES = {"module": "extracted blocks and banks", "extracted": "extracted blocks and banks",
+           "startup": "extracted blocks", "stability": "extracted blocks", "powerdown": "extracted blocks",
+           "bank": "extracted bank", "rbank": "extracted resistor bank", "core": "extracted layout",
+           "ota": "extracted OTA", "cmp": "extracted comparator", "bias": "extracted bias", "vcm": "extracted divider",
+           "model": "model", "logic": "RTL in Icarus", "flow": "routed sequencer"}
+
+# Drawn cells after the core and the banks, each with its own configuration
+BLOCKS = ("kurtau_ota", "kurtau_cmp", "kurtau_bias", "kurtau_vcm")
+LAYOUTS = ("kurtau_core", "kurtau_bank", "kurtau_rbank") + BLOCKS
 
 
 class DatasheetError(RuntimeError):
@@ -317,13 +323,35 @@ def corner_plot(figures, values, target):
     figure.savefig(target)
 
 
+def cell_size(lef):
+    """Width and height in um of the one MACRO of a LEF abstract."""
+    if not lef.is_file():
+        raise DatasheetError(f"{lef} is missing; run make gds first")
+    found = re.findall(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", lef.read_text(), re.M)
+    if len(found) != 1:
+        raise DatasheetError(f"{lef} gives SIZE {len(found)} times, not once")
+    try:
+        width, height = (float(word) for word in found[0])
+    except ValueError:
+        raise DatasheetError(f"{lef}: SIZE {' BY '.join(found[0])} is not a number") from None
+    if width <= 0 or height <= 0:
+        raise DatasheetError(f"{lef}: SIZE {width} BY {height} is empty")
+    return width, height
+
+
+def layout_table(sizes):
+    lines = [[f"``{cell}``", f"``layout/{cell}.tcl``", f"{width:.1f} x {height:.1f}", f"{width * height:.0f}"]
+             for cell, (width, height) in sizes.items()]
+    return list_table([16, 24, 16, 10], ["Cell", "Script", "Size (um)", "Area (um2)"], lines)
+
+
 # ------------------------------------------------------------------------------
 # Document
 # ------------------------------------------------------------------------------
 
-def document(rows, values, core_values, figures, model_lines, current, banks, rbanks, crossings, terms):
+def document(rows, values, core_values, figures, model_lines, current, banks, rbanks, crossings, terms, sizes):
     core = core_values["path_capacitance_ratio"][0][1]
-    return TEMPLATE.format(
+    return TEMPLATE.format(layout_table=layout_table(sizes),
         rbank_run=RBANK_RUN_NAME, rbank_table=rbank_table(rbanks), r_rbank=nominal.R_RBANK_NOM_OHM,
         r_ring=nominal.R_RING_NOM_OHM / 1e3, resistor_table=resistor_table(figures, values, crossings),
         crossings_record=RBANK_CROSSINGS.relative_to(ROOT), terms_table=terms_table(terms),
@@ -355,11 +383,17 @@ def main():
         bank_rows = rows_of(ROOT / "signoff" / "kurtau_bank.toml")
         rbank_values = values_of(RBANK_RUN / "spec" / "values.csv")
         rbank_rows = rows_of(ROOT / "signoff" / "kurtau_rbank.toml")
+        block_values, block_rows = {}, []
+        for block in BLOCKS:
+            block_values |= values_of(ROOT / "build" / "signoff" / block / "spec" / "values.csv")
+            block_rows += [row for row in rows_of(ROOT / "signoff" / f"{block}.toml") if row not in rows]
+        sizes = {cell: cell_size(ROOT / "build" / "layout" / f"{cell}.lef") for cell in LAYOUTS}
     except (DatasheetError, measure.MeasureError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
-    text = document(rows + core_rows + bank_rows + rbank_rows, values | core_values | bank_values | rbank_values,
-                    core_values, figures, model_lines, current, banks, rbanks, crossings, terms)
+    text = document(rows + core_rows + bank_rows + rbank_rows + block_rows,
+                    values | core_values | bank_values | rbank_values | block_values,
+                    core_values, figures, model_lines, current, banks, rbanks, crossings, terms, sizes)
     (ROOT / "doc" / "datasheet.rst").write_text(text)
     corner_plot(figures, values, ROOT / "doc" / "corners.png")
     done = subprocess.run([sys.executable, str(ROOT / "tools" / "plot_typ.py"), str(RUN / "spec" / "module" / "tt"),
@@ -435,10 +469,10 @@ ratio (Lee, On-chip Benchmarking and Calibration without External References,
 Section 3.3). Firmware or the production tester forms lambda and the new bank
 code from the two counts.
 
-Unless a table says otherwise, every figure comes from ``{run}``, with the
-oscillator core and the separate bank of the module testbench simulated from
-their extracted layouts and the other analog blocks from their schematics
-with estimated wire loads.
+Unless a table says otherwise, every figure comes from ``{run}``, with every
+analog block and both separate banks of the module testbench simulated from
+their extracted layouts, and only the kit's buffer cells between the
+sequencer and the analog blocks from their schematics.
 
 2. Block diagram
 ----------------
@@ -542,10 +576,8 @@ The table gives each row of the specification and of the project with its
 least, typical and greatest value over the corners, samples and ramps of
 ``{run}``. The typical value is the one at tt nearest the limit, and a row
 that is judged with mismatch alone gives none. The source column says what
-was simulated: the extracted core with the other blocks on their schematics,
-the behavioural model, the sequencer's RTL in Icarus, or the routed
-sequencer. The sign-off command itself labels the module rows "on the
-schematic", because not every block is drawn.
+was simulated: the extracted analog blocks, one drawn block alone, the
+behavioural model, the sequencer's RTL in Icarus, or the routed sequencer.
 
 {characteristics}
 {logic_current}
@@ -669,6 +701,13 @@ jitter draws at each corner and every target code from 48 to 127
 10. Layout
 ----------
 
+Every analog block is drawn by its own Magic Tcl script from the kit's device
+generators, with the drawing procedures that the scripts share in
+``layout/draw.tcl``, and each script also writes the cell's LEF abstract. The
+table gives each drawn cell's size from its LEF abstract (``make gds``).
+
+{layout_table}
+
 The oscillator core is drawn by ``layout/kurtau_core.tcl`` from the kit's
 Magic device generators, 343 um x 286 um, with the code-64 replicas in one
 common-centroid array inside a dummy ring and the two references interleaved
@@ -695,6 +734,30 @@ found no DRC violation and an LVS match.
 
 .. image:: rbank_layout.png
    :alt: kurtau_rbank layout
+
+The OTA, kurtau_ota, has its input pair of 8 + 8 devices interdigitated in one
+row with a dummy at each end, and its bias, tail and sink units of the same
+nfet in one common-centroid row. The comparator, kurtau_cmp, is drawn as
+shared diffusion in three rows, its input pair A A B B B B A A between end
+dummies and straight under the symmetric load and cross-coupled pair. The
+bias, kurtau_bias, has its ten core pfets in one row (ABBAABBAAB) with the
+output mirrors' units in two rows above, and its core nfets in common
+centroid. The common-mode divider, kurtau_vcm, interleaves its upper and
+lower units in one row of 20 with a dummy at each end. Each block's own
+configuration found no DRC violation and an LVS match, and checked its LEF
+abstract.
+
+.. image:: kurtau_ota_layout.png
+   :alt: kurtau_ota layout
+
+.. image:: kurtau_cmp_layout.png
+   :alt: kurtau_cmp layout
+
+.. image:: kurtau_bias_layout.png
+   :alt: kurtau_bias layout
+
+.. image:: kurtau_vcm_layout.png
+   :alt: kurtau_vcm layout
 
 11. MIM bank
 ------------
