@@ -87,7 +87,8 @@ datasheet: rtl gds $(MODULE_TABLE) $(CORE_TABLE) $(BANK_TABLE) $(RBANK_TABLE)
 MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE    := build/layout/kurtau_core.gds
-DRAWN   := $(CORE) build/layout/kurtau_bank.gds build/layout/kurtau_rbank.gds
+DRAWN   := $(CORE) build/layout/kurtau_bank.gds build/layout/kurtau_rbank.gds \
+           build/layout/kurtau_ota.gds
 
 # Magic goes on after an error in a batch script, so the old GDS is removed
 # first and a missing one stops the build.
@@ -104,12 +105,14 @@ layout: rtl $(DRAWN)
 	$(SIGNOFF) run signoff/kurtau_core.toml
 	$(SIGNOFF) run signoff/kurtau_bank.toml
 	$(SIGNOFF) run signoff/kurtau_rbank.toml
+	$(SIGNOFF) run signoff/kurtau_ota.toml
 	$(SIGNOFF) sim $(CONFIG) extracted --corner tt --samples 0
 
 layout-plot: $(DRAWN)
 	$(PYTHON) tools/plot_layout.py $(CORE) doc/layout.png
 	$(PYTHON) tools/plot_layout.py build/layout/kurtau_bank.gds doc/bank_layout.png
 	$(PYTHON) tools/plot_layout.py build/layout/kurtau_rbank.gds doc/rbank_layout.png
+	$(PYTHON) tools/plot_layout.py build/layout/kurtau_ota.gds doc/kurtau_ota_layout.png
 
 # ------------------------------------------------------------------------------
 # Sequencer flow
