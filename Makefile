@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/kurtau.toml
 RECORDS := doc/records
-BLOCKS  := kurtau_bias kurtau_vcm kurtau_cmp
+BLOCKS  := kurtau_ota kurtau_cmp kurtau_bias kurtau_vcm
 
 export PYTHONPATH := $(CURDIR)
 
