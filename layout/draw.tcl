@@ -220,3 +220,39 @@ proc riser {x y side top} {
     hwire m2 $y $x $jog 0.26
     m3link $jog $y $top
 }
+
+# ------------------------------------------------------------------------------
+# MIM of any size with one contact pad
+# ------------------------------------------------------------------------------
+# The generator's top contact covers the whole plate, and Magic extracts that
+# metal 4 as coupling across the capacitor (see the MIM unit above). The
+# contact is drawn as a 0.32 um strip down the middle of the plate (ccov 1) and
+# cut back to its end at the north or south edge, a via3 pad 0.4 um long. The
+# cell is placed as by place, and the pad's centre is returned; capm is centred
+# 0.73 um west of the cell's centre.
+
+proc mimpad {name w l x y edge {anchor centre}} {
+    place sky130_fd_pr__cap_mim_m3_1 $name [list w $w l $l ccov 1] $x $y 0 0 $anchor
+    lassign $::frame cx cy
+    identity
+
+    # trim in the cell's own frame
+    set top [cellname list self]
+    set def [instance list celldef $name]
+    set reach [expr {$l / 2.0 - 0.6}]
+    if {$edge eq "south"} {
+        set y1 [expr {-$reach}]
+        set y2 [expr {$l / 2.0}]
+        set pad [expr {-$l / 2.0 + 0.4}]
+    } else {
+        set y1 [expr {-$l / 2.0}]
+        set y2 $reach
+        set pad [expr {$l / 2.0 - 0.4}]
+    }
+    load $def
+    box values [grid -1.13] [grid $y1] [grid -0.33] [grid $y2]
+    erase m4
+    erase mimcc
+    load $top
+    list [expr {$cx - 0.73}] [expr {$cy + $pad}]
+}

@@ -632,57 +632,58 @@ rise ref $x [pady top]
 # Inverter and limiter capacitors
 # ------------------------------------------------------------------------------
 # Below the resistors, each bottom plate's contact strip under the pad that
-# feeds it.
+# feeds it. Every top plate is reached at its one contact pad, from outside
+# the plate, so that no metal 4 crosses capm.
 
 set cap_top [expr {$res_bottom - 3.0}]
-proc capat {name side strip y} {
-    set a [mimhalf $side]
-    set x [expr {$strip - $a + 0.26}]
-    place sky130_fd_pr__cap_mim_m3_1 $name [list w $side l $side] $x $y 0 0 top
-    identity
-    list [expr {$x - 0.73}] [expr {$y - $side / 2.0 - 0.2}]
+proc capat {name side strip y edge} {
+    set x [expr {$strip - [mimhalf $side] + 0.26}]
+    mimpad $name $side $side $x $y $edge top
 }
 
 lassign [dict get $ends in3] x y
-lassign [capat xc3 14 $x $cap_top] c3plate c3y
+lassign [capat xc3 14 $x $cap_top south] c3plate c3y
 stack $x $y m1 m4
 vwire m4 $x $y [expr {$cap_top - 0.5}] 0.5
+set c3east [expr {$x + 0.26}]
 
 lassign [dict get $ends o3] x y
-set c4plate [lindex [capat xc4 18.3 $x $cap_top] 0]
+lassign [capat xc4 18.3 $x $cap_top south] c4plate c4y
 stack $x $y m1 m4
 vwire m4 $x $y [expr {$cap_top - 0.5}] 0.5
 set o3_x $x
+set c4west [expr {$x + 0.26 - 2 * [mimhalf 18.3]}]
 
-# vg3: both string ends at the top, then over the resistors to both plates
+# vg3: both string ends at the top, then over the resistors, down between the
+# two capacitors and up to both pads
 lassign $vg3_input xa ya
 lassign $vg3_feedback xb yb
 stack $xa $ya m1 m3
 stack $xb $yb m1 m3
 hwire m3 $ya $xa $xb 0.5
-stack $c4plate $ya m3 m4
+set down [expr {round(($c3east + $c4west) * 50.0) / 100.0}]
+stack $down $ya m3 m4
 set low [expr {$cap_top - 18.3 - 0.4 - 2.0}]
-vwire m4 $c4plate $ya $low 0.5
+vwire m4 $down $ya $low 0.5
 hwire m4 $low $c3plate $c4plate 0.5
 vwire m4 $c3plate $low $c3y 0.5
+vwire m4 $c4plate $low $c4y 0.5
 set vg3_x $c4plate
 set vg3_y $low
 
 # kick: top plate under the end of r1
 lassign [dict get $ends vg1] x y
 set kick_x [expr {$x + 0.73}]
-place sky130_fd_pr__cap_mim_m3_1 xck {w 11.4 l 11.4} $kick_x $cap_top 0 0 top
-identity
-vwire m4 $x $y [expr {$cap_top - 5.9}] 0.5
+lassign [mimpad xck 11.4 11.4 $kick_x $cap_top north top] x pad
+vwire m4 $x $y $pad 0.5
 set kick_strip [expr {$kick_x + 6.63 - 0.26}]
 set kick_y [expr {$cap_top - 5.9}]
 
 # clk: knee on the top plate, bottom plate to the resistors' guard ring
 set x [expr {[padx 45] + 0.945}]
 set clk_x [expr {$x + 0.73}]
-place sky130_fd_pr__cap_mim_m3_1 xclk {w 10 l 10} $clk_x $cap_top 0 0 top
-identity
-rise knee $x [expr {$cap_top - 5.0}]
+lassign [mimpad xclk 10 10 $clk_x $cap_top north top] x pad
+rise knee $x $pad
 set strip [expr {$clk_x + 5.93 - 0.26}]
 set ring_y [expr {$res_bottom + 0.265}]
 vwire m4 $strip [expr {$cap_top - 1.0}] $ring_y 0.5
