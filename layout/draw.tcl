@@ -256,3 +256,21 @@ proc mimpad {name w l x y edge {anchor centre}} {
     load $top
     list [expr {$cx - 0.73}] [expr {$cy + $pad}]
 }
+
+# ------------------------------------------------------------------------------
+# Lists
+# ------------------------------------------------------------------------------
+
+# integers from..to in steps
+proc range {from to {step 1}} {
+    set list {}
+    for {set k $from} {$k <= $to} {incr k $step} { lappend list $k }
+    return $list
+}
+
+# prefix1 .. prefixN, as instance or net names
+proc names {prefix first last} {
+    set list {}
+    for {set k $first} {$k <= $last} {incr k} { lappend list $prefix$k }
+    return $list
+}

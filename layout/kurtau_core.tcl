@@ -588,18 +588,6 @@ proc chain {positions start nodes {lane 0}} {
     return $ends
 }
 
-proc range {from to {step 1}} {
-    set list {}
-    for {set k $from} {$k <= $to} {incr k $step} { lappend list $k }
-    return $list
-}
-
-proc names {prefix first last} {
-    set list {}
-    for {set k $first} {$k <= $last} {incr k} { lappend list $prefix$k }
-    return $list
-}
-
 set ends [dict create]
 set ends [dict merge $ends [chain [range 1 17 2] bottom [concat in3 [names r3 1 8] vg3] -0.5]]
 set vg3_input [dict get $ends vg3]
