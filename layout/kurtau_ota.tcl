@@ -232,21 +232,24 @@ hwire m2 $pdb_y -24.15 -0.87 0.3
 # ------------------------------------------------------------------------------
 # Zero resistor and Miller capacitor
 # ------------------------------------------------------------------------------
-# The capacitor's metal 4 top contact covers its plate, so zero is a short
-# metal 4 stub from Rz's right end. The bottom plate is out. It meets the
-# driver's line at its left edge and the mirror's out track through two
-# metal 3 drops.
+# The capacitor's top contact is cut back to one pad at its south edge, so no
+# metal 4 lies over its plate, and zero runs to it on metal 4 below the plate
+# from Rz's right end. The bottom plate is out. It meets the driver's line at
+# its left edge and the mirror's out track through two metal 3 drops.
 
 place sky130_fd_pr__res_high_po_0p35 xrz {w 0.35 l 4.5 guard 1} $xr $yr 0 1 centre
 identity
 stack [expr {$xr - 3.25}] $yr m1 m3
 stack [expr {$xr + 3.25}] $yr m1 m4
-hwire m4 $yr [expr {$xr + 3.25}] [expr {$xc - 10.5}] 0.5
 vwire m1 $xr $ring_top [expr {$yr - 0.74}] 0.23
 via mcon $xr [expr {$yr - 0.74}]
 via mcon $xr $ring_top
 
-mim xcc $cc_side 1 $xc $yc
+lassign [mimpad xcc $cc_side $cc_side $xc $yc south] px py
+set zy [expr {$yc - $cc_side / 2.0 - 0.9}]
+vwire m4 $px [expr {$py + 0.2}] $zy 0.4
+hwire m4 $zy [expr {$xr + 3.0}] [expr {$px + 0.2}] 0.5
+vwire m4 [expr {$xr + 3.25}] $zy [expr {$yr + 0.25}] 0.5
 hwire m3 $yp -0.35 [expr {$xc - 10.0}] 0.5
 foreach x {8.0 20.0} {
     stack $x 0 m2 m3
