@@ -228,7 +228,8 @@ a finding is not built yet, the row says so, and the part stands in
        the bank), ``doc/records/couplings.txt`` (o1 and o2 to their own
        plate 12.7 and 13.0 fF extracted, 5.0 and 5.3 fF without the excess),
        row ``lambda_extracted``. The core's inverter, kick and clock MIMs
-       still carry 75 fF of it and stand in ``signoff/pending``.
+       and the OTA's Miller capacitor have their top contacts cut back to one
+       pad as well (0.142 fF each, 0.57 fF in the core against 75 fF).
    * - 20
      - The bank at code M was M/64 of the replica, with no off bits, switches
        or mismatch draw of its own, and no netlist, layout or testbench.

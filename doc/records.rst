@@ -271,9 +271,10 @@ node (``doc/records/couplings.txt``, before and after the replica array was
 redrawn). The couplings to a path's own nodes lie in parallel with their own
 elements. ``tools/mim_excess.py`` gives the excess under metal 4 of every MIM
 unit from the GDS (``doc/records/excess.txt``): 0.120 fF a unit, 7.674 fF on
-each replica (0.23% of the path), against 54.2 fF before, and 75 fF on the
-core's inverter, kick and clock capacitors, which keep the generator's full
-top contact. ``doc/layout.png`` was made by ``tools/plot_layout.py``
+each replica (0.23% of the path), against 54.2 fF before, and 0.142 fF on
+each of the core's inverter, kick and clock capacitors, whose top contacts
+are cut back to one pad by ``mimpad`` in ``layout/draw.tcl`` (75 fF between
+them with the generator's full contact). ``doc/layout.png`` was made by ``tools/plot_layout.py``
 (``make layout-plot``).
 
 The nominal constants of ``make nominal`` keep the excess, because every

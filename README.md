@@ -226,9 +226,9 @@ drawn geometry with the technology file's own coefficients (84.03 aF/um2 and
 70.52 aF/um): 0.120 fF a unit, 7.7 fF and 0.23% on each replica
 (`doc/records/excess.txt`). The nominal counts keep it, because CI simulates
 the same extraction, and the tracking budget carries it as the difference
-between the extraction and silicon. The inverter, kick and clock capacitors
-of the core still use the generator's full top contact and carry 75 fF of the
-same excess between them. That item is open in `signoff/pending`.
+between the extraction and silicon. The core's inverter, kick and clock
+capacitors and the OTA's Miller capacitor have their top contacts cut back to
+one pad in the same way (0.142 fF each).
 
 ## 7 Test-mode record
 
