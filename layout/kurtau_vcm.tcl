@@ -27,7 +27,7 @@ source layout/draw.tcl
 set stripes {D L U L U L U L L T U L L U L U L U L D}
 set pitch   1.17
 set pad     21.9975
-set pad_t   15.9975
+set pad_t   20.7375
 set track_a 21.4
 set track_b 22.6
 
@@ -47,11 +47,11 @@ set pd_y    28.015
 
 set params {w 0.69 l 42 guard 0}
 place sky130_fd_pr__res_high_po_0p69 xrow_left  [concat $params nx 9]  [stripex 4] 0 0 0 centre
-place sky130_fd_pr__res_high_po_0p69 xrow_top   {w 0.69 l 30 guard 0 nx 1} [stripex 9] 0 0 0 centre
+place sky130_fd_pr__res_high_po_0p69 xrow_top   {w 0.69 l 39.48 guard 0 nx 1} [stripex 9] 0 0 0 centre
 place sky130_fd_pr__res_high_po_0p69 xrow_right [concat $params nx 10] [stripex 14.5] 0 0 0 centre
 identity
 
-# A pad's tap onto a track. The short unit's pads lie 6 um inside the row,
+# A pad's tap onto a track. The short unit's pads lie 1.26 um inside the row,
 # so a metal 2 stub carries them out to the inner track.
 proc tap {k side track} {
     set y [expr {$side * $track}]
@@ -94,27 +94,30 @@ hwire m2 $track_b [stripex 17] $riser 0.3
 # ------------------------------------------------------------------------------
 # Supply switch
 # ------------------------------------------------------------------------------
-# Placed so that its drain stands over stripe 2. With its gate contact at the
-# top only, the device sits 0.18 um below the centre of its ring. The gate's
-# via takes the least metal 1 that encloses it, because the drain and the
-# source come within 0.2 um.
+# Turned a quarter so that the 8 um gate runs along the pd line, with the
+# source strip above it and the drain strip below. The gate contact comes out
+# at the east end, under the pd line. Its via takes the least metal 1 that
+# encloses it, because the ends of the diffusion strips lie 0.2 um away.
 
-set sw_y [expr {$pd_y - 1.32}]
-set sw_x [expr {[stripex 2] - 0.395}]
-place sky130_fd_pr__pfet_01v8 xsw {w 2 l 0.5 nf 1 guard 1 botc 0 viagt 100} $sw_x [expr {$sw_y + 0.18}] 0 0 centre
+set sw_x      -6.0
+set sw_drain  [expr {$pd_y - 0.395}]
+set sw_source [expr {$pd_y + 0.395}]
+set sw_gate   [expr {$sw_x + 4.14}]
+place sky130_fd_pr__pfet_01v8 xsw {w 8 l 0.5 nf 1 guard 1 botc 0 viagt 100} $sw_x $pd_y 0 1 centre
 identity
 
-via via1 [stripex 2] [expr {$sw_y - 0.7}]
-vwire m2 [stripex 2] $track_a [expr {$sw_y - 0.7}] 0.3
+# drain down to stripe 2
+via via1 [stripex 2] $sw_drain
+vwire m2 [stripex 2] $track_a $sw_drain 0.3
 via via1 [stripex 2] $track_a
 
-set source [expr {$sw_x - 0.395}]
-set jog [expr {$sw_x - 1.6}]
-via via1 $source [expr {$sw_y + 0.7}]
-hwire m2 [expr {$sw_y + 0.7}] $jog $source 0.3
-vwire m2 $jog [expr {$sw_y + 0.55}] $vdd_y 0.3
-via via1 $jog $vdd_y
-vwire m1 $sw_x [expr {$sw_y + 1.8}] $vdd_y 0.5
+# source and ring up to the vdd rail
+foreach x [list [expr {$sw_x - 2.0}] [expr {$sw_x + 2.0}]] {
+    via via1 $x $sw_source
+    vwire m2 $x $sw_source $vdd_y 0.3
+    via via1 $x $vdd_y
+}
+vwire m1 [expr {$sw_x + 4.655}] [expr {$pd_y + 0.5}] $vdd_y 0.23
 
 # ------------------------------------------------------------------------------
 # Power-down clamp
@@ -136,10 +139,9 @@ vwire m2 $drain $track_b $clamp_y 0.3
 # pd line
 # ------------------------------------------------------------------------------
 
-foreach x [list $sw_x $strap_r] {
-    via via1 $x $pd_y {0.06 0.03} {0.06 0.06}
-    via via2 $x $pd_y {0.06 0.06} {0.11 0.11}
-}
+via via1 $sw_gate $pd_y {0.03 0.06} {0.06 0.06}
+via via1 $strap_r $pd_y {0.06 0.03} {0.06 0.06}
+foreach x [list $sw_gate $strap_r] { via via2 $x $pd_y {0.06 0.06} {0.11 0.11} }
 hwire m3 $pd_y $left $strap_r 0.3
 
 # ------------------------------------------------------------------------------

@@ -7,17 +7,20 @@
 * ------------------------------------------------------------------------------
 * Supply switch and power-down clamp
 * ------------------------------------------------------------------------------
-* l = 0.5 because a minimum-length switch leaks 80 nA at ff_hot
-xsw   top  pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.5  nf=1 as=0.58  ad=0.58  ps=4.58 pd=4.58
+* l = 0.5 because a minimum-length switch of this width leaks about 0.2 uA
+* at ff_hot
+xsw   top  pd   vdd  vdd  sky130_fd_pr__pfet_01v8 w=8   l=0.5  nf=1 as=2.32  ad=2.32  ps=16.58 pd=16.58
 xclp  vcm  pd   vss  vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * ------------------------------------------------------------------------------
 * Divider
 * ------------------------------------------------------------------------------
 * 18 units of about 20 kOhm, 8 above vcm and 10 below, so the ratio is set by
-* unit count and holds over the resistor corners. The top unit is 12 um short
-* to make up for the on-resistance of the supply switch.
-xr1   top  t1   vss  sky130_fd_pr__res_high_po w=0.69 l=30
+* unit count and holds over the resistor corners. The top unit is 2.52 um
+* short to make up for the on-resistance of the supply switch (about 1.2 kOhm
+* at tt). The switch is wide to keep that share small, because it moves with
+* the transistor corner and the supply rather than with the resistor corner.
+xr1   top  t1   vss  sky130_fd_pr__res_high_po w=0.69 l=39.48
 xr2   t1   t2   vss  sky130_fd_pr__res_high_po w=0.69 l=42
 xr3   t2   t3   vss  sky130_fd_pr__res_high_po w=0.69 l=42
 xr4   t3   t4   vss  sky130_fd_pr__res_high_po w=0.69 l=42
