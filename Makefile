@@ -26,8 +26,9 @@ typ: rtl gds
 	$(SIGNOFF) sim $(CONFIG) module --corner tt --samples 0
 	@$(PYTHON) tools/show_run.py build/signoff/kurtau.sim.module/spec/module/tt
 
-CORNERS_RUN := $(SIGNOFF) sim $(CONFIG) module --corner tt,ss_cold,ff_hot,ss_cold_low_rc --samples 0
-MC_RUN      := $(SIGNOFF) sim $(CONFIG) module --corner tt,ss_cold,ff_hot --samples 10
+JOBS        ?= $(shell nproc)
+CORNERS_RUN := $(SIGNOFF) sim $(CONFIG) module --corner tt,ss_cold,ff_hot,ss_cold_low_rc --samples 0 -j $(JOBS)
+MC_RUN      := $(SIGNOFF) sim $(CONFIG) module --corner tt,ss_cold,ff_hot --samples 10 -j $(JOBS)
 
 corners: rtl gds
 	@mkdir -p $(RECORDS)

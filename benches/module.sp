@@ -118,7 +118,7 @@ save v(start) v(valid) v(cmp) v(sel_mim) v(xdut.o1) v(xdut.o2) v(xdut.vcm)
 + v(xdut.mid1) i(vsup) i(vbm) i(vbr) i(vkt) i(vrb) i(vgb) v(ra) v(rb) v(xrbank.p6_0)
 + v(cm0) v(cm1) v(cm2) v(cm3) v(cm4) v(cm5) v(cm6) v(cm7) v(cm8) v(cm9)
 + v(cn0) v(cn1) v(cn2) v(cn3) v(cn4) v(cn5) v(cn6) v(cn7) v(cn8) v(cn9)
-tran 2n 72u 0 20n
+tran 2n 72u 0 5n
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

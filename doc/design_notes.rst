@@ -445,7 +445,10 @@ l = 0.8, its driver at l = 0.5 and a 21.3 um capacitor, with no change of
 current. On the schematic it reads 46.6 MHz directly and 47.0 MHz by the
 model's fit at ss_cold, and its worst integrator margin is 62.4 degrees at
 ss_cold_low_rc (70.3 at ff_hot, 73.8 at tt). The park buffer has 73.5 degrees
-at ff_hot and the inverter more than 100 everywhere.
+at ff_hot and the inverter more than 100 everywhere. With every analog block
+drawn and extracted, the stability testbench reads 46.4 MHz at ss_cold and
+62.3 degrees at worst (ss_cold_low_rc), and the park buffer 72.8 degrees at
+ff_hot.
 
 28. Logic current from its own activity
 ---------------------------------------
@@ -478,9 +481,35 @@ loads, in 24.2 um x 18.9 um for 93.8 um x 21.8 um. drainp and drainn carry
 30. Module testbench's step
 ---------------------------
 
-The module testbench limited the transient's step to 5 ns. The comparator's
-edges and the bank probes' 500 kHz sines are resolved by the step control
-without it, so the limit is now 20 ns. At tt, with the divider drawn, the
-counts, code and amplitudes were unchanged, lambda_err_pct moved by 1e-4%
-and abs_err_pct by 0.03%, and the run took 229 s against 313 s with the
-other run of the comparison beside it.
+The module testbench limits the transient's step to 5 ns. With 20 ns the
+typical run took 229 s against 313 s, with the same counts and code, but a
+later typical run with every block drawn stopped 34 us in: ngspice rejected a
+step after the co-simulated sequencer had moved on to its next clock edge
+(XSPICE at 33.951 us, the sequencer at 33.953 us), and the Icarus shim ended
+the run on the time reversal. No run with 5 ns has shown it, so the limit
+stays at 5 ns and the time stands in the CI time row.
+
+31. Common-mode ratio at the crossings
+--------------------------------------
+
+The drawn divider met its ratio row (0.553 to 0.559 of vdd) at the three
+corners, but read 0.5521 at sf, 1.62 V, 0 C with low R and 0.5591 at ff,
+1.98 V, 0 C with high R. The supply switch (w = 2, about 5.6 kOhm at tt) was
+made up for by a top unit 12 um short, which holds only where the switch and
+the units move together, and they follow different corners. The switch is
+now four times wider (w = 8, still l = 0.5 for its leakage in power-down) and
+the top unit 2.52 um short (l = 39.48), so the ratio is 0.55555 at tt and
+0.5545 to 0.5561 over the eleven crossings.
+
+32. Miller capacitor's top contact
+----------------------------------
+
+The first drawn OTA kept the generator's full metal 4 top contact over its
+Miller capacitor, and extraction read 40.8 fF from out to zero (4.4% of Cc)
+that silicon does not have, because capm lies between the plates and metal 4.
+Its gain-bandwidth on the OTA's own testbench fell from 64.5 MHz (schematic)
+to 62.0 MHz at ss_cold. The contact is now cut back to one pad at the plate's
+south edge (``mimpad``, shared with the core's small capacitors), and zero
+reaches it on metal 4 below the plate. The extracted OTA reads 64.2 MHz, and
+on the core's load at ss_cold the stability testbench reads 46.4 MHz against
+44.8 MHz with the full contact.

@@ -254,15 +254,28 @@ a finding is not built yet, the row says so, and the part stands in
        missed it by the stability testbench's direct reading (39.4 MHz), with
        57.9 degrees against 55, before drawing adds its parasitics.
      - medium
-     - Open. The margins come with the drawn OTA, which is not built yet.
-     - ``signoff/pending`` row ``ota-margins``.
+     - The input pair at l = 1, the mirror load at l = 0.8, the driver at
+       l = 0.5 and a 21.3 um Miller capacitor whose top contact is one pad,
+       with no change of current (design notes 27 and 32). The extracted OTA
+       reads 46.4 MHz directly at ss_cold and keeps 62.3 degrees at worst.
+     - Rows ``ota_gbw`` (model's fit) and ``ota_gbw_direct`` (stability
+       testbench), at least 44 MHz at ss_cold, and ``pm_integrator1_drawn``
+       to ``pm_buffer_drawn``, at least 60 degrees at every corner, all on
+       the extracted OTA; ``signoff/kurtau_ota.toml`` row ``ota_block_gbw``;
+       stability testbench at the eleven crossings
+       (``doc/records/crossings_blocks.txt``).
    * - 23
      - The logic's current was the flow's power report at a default activity
        of 0.1, low for a counter whose lowest bit toggles every clock.
      - medium
-     - Open. The current from the logic bench's own activity comes with the
-       drawn blocks, which are not built yet.
-     - ``signoff/pending`` row ``logic-activity``.
+     - The flow bench runs the logic testbench on the routed netlist with
+       the kit's cell models and dumps the first measurement's counting
+       window, and the power report reads that VCD for every pin (design
+       note 28). The logic takes 133.1 uA against 130 at the default
+       activity, because the clock tree and the registers carry 97% of it.
+     - Row ``logic_current`` and the goal on the measuring current with the
+       logic (at most 750 uA), from the VCD; ``tests/test_flow.py`` rejects
+       a report with any pin left to a default activity.
    * - 24
      - The datasheet gave the measuring current at tt alone, 578 uA, while it
        runs from 434 uA at ss_cold to 835 uA at ff_hot.

@@ -6,11 +6,11 @@
 # counts of the 32 MHz clock over 8 oscillator periods, stored to 0.1 count.
 # C_BANK_NOM_PF is the bank at code 64 with its off bits, R_RBANK_NOM_OHM the
 # resistor bank at code 64, and R_RING_NOM_OHM a separate ring resistor.
-MOS_NOM = 517.0
-MIM_NOM = 517.0
+MOS_NOM = 516.6
+MIM_NOM = 516.6
 C_MOS_NOM_PF = 3.39526
 C_REP_NOM_PF = 3.39493
-C_BANK_NOM_PF = 3.43299
+C_BANK_NOM_PF = 3.43339
 R_RBANK_NOM_OHM = 643.698
 R_RING_NOM_OHM = 92562.5
 RUN = "signoff sim signoff/kurtau.toml module --corner tt --samples 0"

@@ -132,8 +132,8 @@ counts, lambda and the code. The second runs every test.
 | SKY130 kit (sky130A, sky130_fd_pr, sky130_fd_sc_hd) under `$PDK_ROOT` | device models and the kit's standard-cell buffers |
 | Python 3.11 with NumPy, pytest and matplotlib | firmware arithmetic, waveform measurements, the behavioural model, tests, the plots |
 | signoff | the project's sign-off command (`signoff help`) |
-| Magic 8.3 with the kit's device generators | the core's layout script, and through signoff its DRC and extraction |
-| netgen 1.5 | LVS of the core, through signoff |
+| Magic 8.3 with the kit's device generators | the layout scripts and LEF abstracts, and through signoff DRC and extraction |
+| netgen 1.5 | LVS of every drawn cell, through signoff |
 | KLayout 0.30 and its Python module | the kit's DRC deck through signoff, and the layout picture |
 | Yosys 0.69 with its slang frontend | synthesis of the sequencer in the flow |
 | OpenROAD 26Q2 and OpenROAD-flow-scripts under `$FLOW_HOME` | the sequencer's placement, routing, timing and power |
@@ -142,9 +142,8 @@ signoff judges every row of the specification over the corners and mismatch.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. A run ends
 SIGNOFF OPEN when all that fails is listed in `signoff/pending`, the one list
 of what is not met, which `.ci/run` prints. It holds no row of the sign-off at
-present, and four items of the project: findings 22, 23 and 28 of the design
-review, which belong to the drawn OTA, the logic's own activity and the
-resistor bank, and the excess under metal 4 on the core's small capacitors.
+present, and one item of the project: the time of CI against the
+specification's aim of 30 minutes.
 
 ## 4 Targets
 
@@ -159,9 +158,9 @@ resistor bank, and the excess under metal 4 on the core's small capacitors.
 | `make model` | the model testbench at the four corners, then the model's long records over target codes 48 to 127 and 4000 clock phases and jitter draws, in `doc/records/model.txt` |
 | `make datasheet` | writes `doc/datasheet.rst` and its plots from the sign-off run (running it first if there is none) and the model's records |
 | `make signoff` | `signoff run signoff/kurtau.toml` |
-| `make gds` | draws the core and the bank into `build/layout/kurtau_core.gds` and `build/layout/kurtau_bank.gds` (Magic, `layout/kurtau_core.tcl` and `layout/kurtau_bank.tcl`) |
-| `make layout` | `make gds`, then `signoff run` on `signoff/kurtau_core.toml` and `signoff/kurtau_bank.toml` (DRC, LVS, extraction, each cell's rows) and the module testbench at tt on the extracted core and bank |
-| `make layout-plot` | writes the pictures `doc/layout.png` and `doc/bank_layout.png` of the drawn cells |
+| `make gds` | draws every analog block and both banks into `build/layout/CELL.gds` and `build/layout/CELL.lef` (Magic, `layout/CELL.tcl`) |
+| `make layout` | `make gds`, then `signoff run` on each drawn cell's configuration (DRC, LVS, extraction, LEF, each cell's rows and fault) and the module testbench at tt on the extracted blocks |
+| `make layout-plot` | writes the pictures of the drawn cells in `doc/` |
 | `make flow` | the sequencer through the OpenROAD flow (bench `flow`), recorded in `doc/records/flow.txt` |
 
 ## 5 Layout of the repository
@@ -169,12 +168,12 @@ resistor bank, and the excess under metal 4 on the core's small capacitors.
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the module netlist `kurtau_analog.spice` |
-| `layout/` | the Magic scripts that draw the core and the two banks, and the drawing procedures that they source (`draw.tcl`) |
+| `layout/` | the Magic scripts that draw every analog block and the two banks, and the drawing procedures that they source (`draw.tcl`) |
 | `rtl/` | the sequencer `kurtau_seq.sv` and its d_cosim wrapper |
 | `flow/` | the OpenROAD flow script of the sequencer, its settings, SDC and report script |
-| `benches/` | ngspice testbenches (module, stability, startup, powerdown, core, MIM bank, resistor bank), the model's block decks and the logic bench script |
+| `benches/` | ngspice testbenches (module, stability, startup, powerdown, core, MIM bank, resistor bank, OTA, comparator, bias, divider), the model's block decks and the logic bench script |
 | `kurtau/` | firmware arithmetic (lambda, gamma and both codes), record parser, waveform measurements, bank figures, nominal constants, the behavioural model and its testbench |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the module's sign-off configuration, one for each drawn cell, the locked limits and the pending list |
 | `tests/` | Python tests, the Icarus testbenches, and test inputs in `tests/cases/` |
 | `tools/` | generators of the constants, datasheet and plots, and the excess and coupling reports of the drawn cells |
 | `doc/` | datasheet, design review, design notes and recorded runs |
@@ -447,3 +446,38 @@ segments at half width, and LVS of the bank catches it. The datasheet's
 section 12 gives the figures at each corner, and the model testbench's split
 of gamma's error into the reference's spread, the change of the ring's period
 factor, the count's quantization, rounding and the switch.
+
+## 12 Analog blocks drawn
+
+Every analog block is drawn, so every module, stability, start-up,
+power-down and model run simulates extracted analog blocks, and only the
+kit's buffer cells between the sequencer and the analog blocks stay
+schematic. Each block has its own script in `layout/`, which sources the
+shared drawing procedures of `layout/draw.tcl` and writes the cell's GDS and
+LEF abstract (`make gds`), and its own configuration of kind analog in
+`signoff/`, which holds DRC, LVS, extraction, the LEF check, one row on the
+block alone and one planted layout fault.
+
+| Cell | Size (um) | Matching | Row | Fault, caught by LVS |
+|---|---|---|---|---|
+| kurtau_ota | 53.0 x 29.2 | input pair of 8 + 8 fingers interdigitated with an end dummy each side; bias, tail and sink units in one common-centroid row | `ota_block_gbw`: open-loop gain times 1 MHz on 4 pF at ss_cold, at least 44 MHz | `ota_dummy_gate_on_input` |
+| kurtau_cmp | 24.2 x 18.9 | input pair A A B B B B A A between end dummies, under the symmetric loads and cross-coupled pair, all as shared diffusion | `cmp_delay`: input crossing to buffered output on the 150 mV, 500 kHz sine at 5 uA of bias, at most 31.25 ns | `cmp_cross_swapped` |
+| kurtau_bias | 113.6 x 42.1 | core pfets ABBAABBAAB, output mirrors' units in two rows above, core nfets in common centroid, dummies at every row end | `bias_int1`: integrator current at tt, 9 to 11 uA | `bias_core_unit_open` |
+| kurtau_vcm | 58.0 x 56.5 | upper and lower units interleaved in one row of 20 with end dummies | `vcm_ratio`: vcm over vdd at every corner, 0.553 to 0.559 | `vcm_tap_shifted` |
+
+Each LEF abstract has its pins on their own metal at the cell's edge and
+covers the rest of the cell with obstructions. The core and both banks have
+theirs too, and every configuration lists its LEF for signoff's check.
+
+![kurtau_ota](doc/kurtau_ota_layout.png)
+![kurtau_cmp](doc/kurtau_cmp_layout.png)
+![kurtau_bias](doc/kurtau_bias_layout.png)
+![kurtau_vcm](doc/kurtau_vcm_layout.png)
+
+Before the OTA was drawn its margins were raised to 44 MHz at ss_cold and 60
+degrees at every corner with no change of current (design note 27), and the
+extracted OTA keeps both (rows `ota_gbw`, `ota_gbw_direct` and the four
+`pm_*_drawn` rows). The logic's current comes from its own switching
+activity: the flow bench runs the logic testbench on the routed netlist over
+the first measurement's counting window and the power report reads that VCD
+(design note 28).
