@@ -221,7 +221,8 @@ instances and moved by less than 0.01 degree.
 
 A linear least-squares fit of A (1 + b1 s + b2 s^2) = a0 + a1 s was too badly
 conditioned over four decades and returned complex or right-half-plane poles.
-The fit is now made on log(A) by Levenberg-Marquardt, over 10 kHz to 20 MHz,
+The fit is now made on log(A) by Levenberg-Marquardt, over 10 kHz (100 kHz
+since note 33) to 20 MHz,
 with the poles and zero held to a plausible range. Near the oscillation the
 integrators' load puts a small doublet into the gain that two poles and a
 zero cannot follow, so the fit misses 1/A by up to 3% there (9% for the
@@ -513,3 +514,16 @@ south edge (``mimpad``, shared with the core's small capacitors), and zero
 reaches it on metal 4 below the plate. The extracted OTA reads 64.2 MHz, and
 on the core's load at ss_cold the stability testbench reads 46.4 MHz against
 44.8 MHz with the full contact.
+
+33. Inverter's OTA fit after the margins
+----------------------------------------
+
+With the shorter input pair and mirror load of note 27, the inverter OTA's
+gain on its own load (5 uA of bias) holds a doublet between 10 and 300 kHz:
+its phase stays near -15 to -20 degrees up to 100 kHz and reaches -66 degrees
+at 300 kHz. Fitted from 10 kHz, two poles and a zero missed 1/A by 16.2% at
+ff_hot and 17.0% at ss_cold_low_rc between 300 kHz and 1.2 MHz, and the model
+testbench stopped on its 15% bound there. The fit now starts at 100 kHz, a
+factor 3.8 to 5 below the oscillation, where the ring reads the gain. The
+inverter's fit then misses by 9.4% and 9.8%, and the integrators' by 1.0% to
+1.5% (1.5% to 1.7% from 10 kHz). The 15% bound is unchanged.

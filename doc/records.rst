@@ -6,19 +6,21 @@ Recorded runs
 =============
 
 Unless a section says otherwise, every figure here comes from runs in which
-kurtau_core is simulated from its extracted layout (C only, from Magic) and
-every other block from its schematic with estimated wire loads. The raw
+every analog block is simulated from its extracted layout (C only, from
+Magic), and only the kit's buffer cells from their schematics. Sections
+written before the blocks were drawn say so. The raw
 output of each run is kept beside this file in ``doc/records/``, and its first
 line is the command that made it.
 
 1. Module over the corners
 --------------------------
 
-The module testbench ran once at each of the four corners, with nominal
-devices, in ``signoff run -j 8 signoff/kurtau.toml`` at commit 398605b
-(``doc/records/corners.txt``, the figures that ``make corners`` prints). The
-core and the bank are simulated from their extracted layouts. The table gives
-its figures.
+``make corners`` ran the module testbench once at each of the four corners,
+with nominal devices and every analog block drawn and extracted, at commit
+0de6429 (``doc/records/corners.txt``). The rows that the configuration
+judges at tt alone (count_ratio_typ, supply_current_measuring and
+nominal_counts) read "missed" at the other corners of that run, because the
+run names its corners in place of each row's. The table gives its figures.
 
 .. list-table::
    :header-rows: 1
@@ -30,65 +32,73 @@ its figures.
      - ss_cold_low_rc
    * - count_mos, count_mim
      - 517, 517
-     - 571, 666
+     - 570, 666
      - 459, 391
-     - 423, 371
+     - 423, 370
    * - lambda, code (N = 64)
      - 1.0000, 64
-     - 0.8574, 55
+     - 0.8559, 55
      - 1.1739, 75
-     - 1.1402, 73
+     - 1.1432, 73
    * - bank at the code, pF
-     - 3.4336
-     - 3.4175
-     - 3.4501
-     - 3.3604
+     - 3.4334
+     - 3.4174
+     - 3.4502
+     - 3.3607
    * - track_err_pct
      - 0.000
-     - 1.051
-     - -0.529
-     - -0.691
+     - 1.052
+     - -0.521
+     - -0.677
    * - abs_err_pct
      - 0.000
      - -0.467
-     - 0.483
-     - -2.130
+     - 0.490
+     - -2.116
    * - lambda_err_pct
      - 0.000
-     - 0.666
+     - 0.490
      - -0.354
-     - -0.798
+     - -0.530
+   * - rbank_err_pct, rc_err_pct
+     - 0.000, 0.000
+     - 0.581, 0.112
+     - -1.237, -0.753
+     - 2.967, 0.788
    * - t_valid_us
-     - 53.7
-     - 60.1
-     - 47.5
-     - 44.7
+     - 53.6
+     - 60.0
+     - 47.4
+     - 44.6
    * - idd_meas_ua
      - 578
-     - 434
+     - 435
      - 835
-     - 675
+     - 676
    * - amplitude at the MOS and MIM count starts, mV
-     - 155, 150
-     - 154, 142
-     - 157, 160
-     - 138, 144
+     - 150, 145
+     - 150, 138
+     - 150, 154
+     - 132, 138
    * - middle node over the first counted cycle, mV
+     - 1.8
      - 2.2
-     - 2.6
-     - 1.7
-     - 1.3
+     - 1.4
+     - 1.1
    * - bank at code 64 less its off bits, over the replica
      - 1.0038
-     - 1.0032
+     - 1.0034
      - 1.0045
-     - 1.0044
+     - 1.0045
 
-The MIM count at tt now equals the MOS count, because the replica array no
-longer carries 54 fF of metal 4 over its plates (design note 19). The bank at
-code 64, less its estimated off bits, reads 0.3% to 0.45% above the
-schematic replica: the bank's wiring and the 7.7 fF of residual metal 4 over
-its MSB's plates.
+With the OTAs, comparator, bias and divider extracted, the counts moved by at
+most one from the run with the core and the banks alone (571, 666 at
+ss_cold and 423, 371 at ss_cold_low_rc before), and lambda_err_pct fell at
+ss_cold from 0.666% to 0.490%. The amplitude at ss_cold_low_rc's MOS count
+start fell from 138 to 132 mV, still inside 120 to 180 mV. The bank at code
+64, less its estimated off bits, reads 0.3% to 0.45% above the schematic
+replica: the bank's wiring and the 7.7 fF of residual metal 4 over its MSB's
+plates.
 
 2. Module with mismatch
 -----------------------
@@ -553,3 +563,54 @@ constant). At ss, 1.62 V, 70 C with low R, where the plan expected gamma to
 stand 4.6% from the ring resistor, it stood 3.08% away, and rounding code_R
 up from 53.7 to 54 took the bank back to +2.75%. Against this, the ring
 resistor alone moved from -16.4% to +17.4% over the crossings.
+
+13. Drawn analog blocks
+-----------------------
+
+Each drawn block's own testbench, and the module's stability testbench on
+the extracted blocks, ran at the eleven crossings that the specification's
+supply, temperature and process ranges allow, from scratch configurations
+that are not committed (``doc/records/crossings_blocks.txt``). The table
+gives the least and greatest figure over the crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Least (where)
+     - Greatest (where)
+     - Row
+   * - OTA gain times 1 MHz on 4 pF, 10 uA of bias, MHz
+     - 55.4 (ff, 1.62 V, 70 C, high R and C)
+     - 83.6
+     - at least 44, met
+   * - comparator delay at 5 uA of bias, ns
+     - 20.1 (sf, 1.62 V, 0 C)
+     - 29.9 (ss, 1.62 V, 70 C, low R)
+     - at most 31.25, met
+   * - bias current into an integrator's diode, uA
+     - 7.07 (sf, 1.62 V, 0 C, high R)
+     - 14.03 (ss, 1.62 V, 70 C, low R)
+     - judged at tt alone
+   * - vcm over vdd
+     - 0.5545 (sf, 1.62 V, 0 C, low R)
+     - 0.5561 (ff, 1.98 V, 0 C, high R)
+     - 0.553 to 0.559, met
+   * - integrator phase margin, deg
+     - 62.3 (ss, 1.62 V, 70 C, low R)
+     - 88.1
+     - at least 60, met
+   * - park buffer phase margin, deg
+     - 70.0 (ff, 1.98 V, 0 C, high R)
+     - 96.6
+     - at least 60, met
+   * - integrator OTA gain times 1 MHz on the core's load, MHz
+     - 44.3 (ff, 1.62 V, 70 C, high R and C)
+     - 91.6
+     - at least 44 at ss_cold
+
+The bias current follows 1/R^2 of res_high_po, so its row is judged at tt
+alone and the crossings give its spread. The comparator's testbench feeds
+the bias cell's typical 5 uA at every corner, while in the module the
+comparator's bias follows the same 1/R^2. The model testbench measures the
+comparator in the module's bias at each corner (section 9).

@@ -26,7 +26,7 @@ SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10
 # (0.4 ns of d_cosim delay and half of the bridge's 1 ns edge).
 CLOCK_TO_OUTPUT = 0.9e-9
 CMP_AMPLITUDES = {"full": 0.150, "half": 0.075}
-OTA_FIT_BAND = (10e3, 20e6)
+OTA_FIT_BAND = (100e3, 20e6)
 RING_BAND = (300e3, 1.2e6)
 FIT_TOLERANCE = 0.15
 
