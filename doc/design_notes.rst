@@ -527,3 +527,33 @@ testbench stopped on its 15% bound there. The fit now starts at 100 kHz, a
 factor 3.8 to 5 below the oscillation, where the ring reads the gain. The
 inverter's fit then misses by 9.4% and 9.8%, and the integrators' by 1.0% to
 1.5% (1.5% to 1.7% from 10 kHz). The 15% bound is unchanged.
+
+34. Module runs with every block extracted
+------------------------------------------
+
+In the clean-clone CI run of commit 5a5b71f, with eight module runs at once,
+a module run took 673 s (tt) to 746 s (ss_cold_low_rc), against 396 s to 471 s
+with the core and the banks alone. The schematic of each OTA has 37
+instances, several with m=, which ngspice evaluates once; its extraction has
+71 transistors, one a finger, because the mirror units, driver fingers and
+dummies are each drawn and extracted as a device. The four OTAs, the
+comparator (33) and the bias (71) add about 280 transistors and 290 wiring
+capacitors to every time step. Fewer, wider units for the OTA's bias, tail and
+sink mirror (w = 4 for w = 2, 18 fingers for 36) would keep the ratios and
+take out about 70 transistors, and the extracted and model testbenches could
+run the module deck without the two separate banks, but neither was tried.
+
+35. Start-up probe on the drawn OTA
+-----------------------------------
+
+The start-up testbench read the bias current as the drain current of the
+first integrator OTA's bias diode, a device inside the OTA. Once the OTA was
+drawn and extracted flat, that device had no name, and the clean-clone CI run
+of commit 5a5b71f stopped every start-up run on the missing vector. The
+testbench now builds the module from its blocks with a 0 V source between the
+bias cell's ibias_int1 and the OTA's ibias, a copy of the module netlist's
+wiring. The current through that source rang from step to step under the
+trapezoidal rule, by 17% at ss_cold, while the diode's current and every node
+stayed flat, so the run integrates by the gear method. The bias then settles
+in 1.23 us at ss_cold and 0.94 us at ff_hot, and the amplitude figures moved
+by less than 0.2 mV.

@@ -324,51 +324,55 @@ module testbench that the model testbench runs itself.
      - ff_hot
      - ss_cold_low_rc
    * - model frequency, MOS and MIM path, kHz
-     - 493.2, 485.1
-     - 447.1, 377.4
-     - 554.4, 639.6
-     - 600.2, 674.9
+     - 492.4, 493.0
+     - 448.1, 383.9
+     - 555.4, 648.4
+     - 600.9, 687.2
    * - model period against the transistors' (8 periods), MOS and MIM, %
-     - +0.40, +0.50
-     - +0.41, +0.42
-     - +0.67, +0.56
-     - +0.82, +0.54
+     - +0.64, +0.52
+     - +0.28, +0.12
+     - +0.57, +1.16
+     - +0.66, +0.64
    * - counts, model (transistors)
-     - 519, 528 (517, 525)
-     - 573, 678 (571, 676)
-     - 462, 400 (459, 398)
-     - 426, 379 (423, 377)
+     - 520, 519 (517, 517)
+     - 571, 667 (570, 666)
+     - 461, 395 (459, 391)
+     - 426, 373 (423, 370)
    * - ratio_err_pct (row model_count_ratio)
-     - -0.18
-     - +0.05
-     - +0.15
-     - +0.18
+     - +0.19
+     - +0.03
+     - -0.58
+     - -0.10
    * - integrator OTA gain-bandwidth at 1 MHz (row ota_gbw), MHz
-     - 53.0
-     - 40.1
-     - 67.8
-     - 69.6
+     - 62.8
+     - 46.6
+     - 83.5
+     - 83.6
    * - count jitter estimate, MOS and MIM, counts rms
-     - 0.070, 0.074
-     - 0.075, 0.103
-     - 0.064, 0.054
-     - 0.063, 0.053
+     - 0.071, 0.073
+     - 0.076, 0.101
+     - 0.065, 0.054
+     - 0.064, 0.052
    * - codes_err_pct over N = 48 to 127 (stretch row tracking_codes), %
      - 0.00
-     - +1.76
+     - +1.61
      - -15.1
      - -13.0
 
-The model's periods run 0.4% to 0.8% longer than the transistors' at every
-corner and on both paths alike, so the error cancels in the count ratio. The
-jitter figures are estimates from the opened ring's output noise density
-near the oscillation (``model_noise.sp``), since ngspice devices make no noise
-in a transient. Over 4000 seeded clock phases and jitter draws at each corner
-the worst tracking error is 0.00% at tt and +1.91% at ss_cold for every target
-code. At ff_hot and ss_cold_low_rc lambda is 1.17 and 1.14, so the codes stay
-within the bank only up to N = 108 and 111. Up to there the worst error is
--1.54% and -1.71%, and beyond it the saturated code reaches -15.1% and -13.0%
-at N = 127. That part of the stretch row is out of reach with a 7-bit bank.
+This run, at commit 5a5b71f, simulated every analog block from its extracted
+layout, with the OTA fits taken from 100 kHz (design note 33). The model's
+periods run 0.1% to 1.2% longer than the transistors'. The two paths differ
+most at ff_hot, where the MIM path runs at 648 kHz and its period is 1.16%
+long against 0.57% on the MOS path, so the count ratio there is 0.58% off, the
+largest of the four corners against the 1% of the row. The jitter figures are
+estimates from the opened ring's output noise density near the oscillation
+(``model_noise.sp``), since ngspice devices make no noise in a transient.
+Over 4000 seeded clock phases and jitter draws at each corner the worst
+tracking error is 0.00% at tt and +1.91% at ss_cold for every target code. At
+ff_hot and ss_cold_low_rc lambda is 1.17 and 1.14, so the codes stay within
+the bank only up to N = 108 and 111. Up to there the worst error is -1.80% and
+-1.50%, and beyond it the saturated code reaches -15.1% and -13.0% at N = 127.
+That part of the stretch row is out of reach with a 7-bit bank.
 
 10. Release bar
 ---------------

@@ -268,9 +268,9 @@ def startup_figures(columns, supply, current_name, ramp=None):
 
 def startup(folder):
     columns = measure.read_wrdata(folder / "startup.dat")
-    current = [name for name in columns if name.startswith("@m")]
+    current = [name for name in columns if name.startswith("i(")]
     if len(current) != 1:
-        raise measure.MeasureError("startup.dat holds no single device current")
+        raise measure.MeasureError("startup.dat holds no single probe current")
     held = float(os.environ.get("SIGNOFF_PDHOLD", "1"))
     ramp = None if held else float(os.environ["SIGNOFF_TRAMP"])
     return startup_figures(columns, _supply(), current[0], ramp)
