@@ -103,14 +103,18 @@ plates.
 2. Module with mismatch
 -----------------------
 
-The same run held 10 fixed-seed mismatch samples at each locked corner
-(``doc/records/mc.txt``, the figures that ``make mc`` prints). The codes were
-64 at tt, 55 at ss_cold and 75 at ff_hot in every sample, and the tracking
-error on the extracted bank stayed between -0.546% and 1.082%. lambda_err_pct
-ranged from -0.569% to 0.672%, and the absolute error (a stretch row) from
--0.475% to 0.490%. The amplitude at the count starts stayed between 136 and
-167 mV, with a sigma of 3.6 mV at each corner. The measuring current at tt
-ranged from 561 to 605 uA.
+The clean-clone CI runs of commits 5a5b71f and 2da3b9c held 10 fixed-seed
+mismatch samples at each locked corner, the runs of ``make mc`` (whose own
+run was stopped part-way to leave the machine to CI, so
+``doc/records/mc.txt`` still holds the run before the blocks were drawn). The
+module's netlists and seeds are the same in both CI runs. The codes were 64
+at tt, 55 at ss_cold and 75 at ff_hot in every sample, and the tracking error
+on the extracted bank stayed between -0.541% and 1.067%. lambda_err_pct
+ranged from -0.368% to 0.645%, and the absolute error (a stretch row) from
+-0.482% to 0.501%. The resistor bank's error ranged from -1.29% to 2.03% and
+the time constant's from -0.82% to 1.57%. The amplitude at the count starts
+stayed between 131 and 164 mV, with a sigma of 5.4 to 5.8 mV at each corner.
+The measuring current at tt ranged from 538 to 612 uA.
 
 3. Crossings
 ------------
@@ -222,13 +226,24 @@ configurations ended SIGNOFF PASS. With 8 runs at once each module run took
 resistor bank's own configuration took about 4 minutes after the others
 (design note 26).
 
+With every analog block drawn and extracted, ``CI=true bash .ci/run`` on a
+clean clone of commit 5a5b71f with an empty HOME took 81 minutes 8 s on 8
+cores, with 538 minutes of CPU time. The seven drawn-cell configurations,
+which now run beside the module's, ended SIGNOFF PASS, and the module's ended
+SIGNOFF FAIL on the start-up probe and the power-down fault (design note 35).
+With 8 runs at once each module run took 673 s (tt) to 746 s
+(ss_cold_low_rc), from run.sp to run.log in their folders (design note 34).
+{ci2}
+
 6. Stability
 ------------
 
-The stability testbench was run at each corner (``doc/records/stability.txt``).
-Each loop is measured with the ring opened at one resistor and every load
-kept, on both paths for the integrators. The table gives the worst of each
-figure over the paths.
+The stability testbench ran at each corner in the clean-clone CI run of
+commit 5a5b71f, with every analog block extracted
+(``doc/records/stability.txt``, taken from that run's logs). Each loop is
+measured with the ring opened at one resistor and every load kept, on both
+paths for the integrators. The table gives the worst of each figure over the
+paths.
 
 .. list-table::
    :header-rows: 1
@@ -239,31 +254,26 @@ figure over the paths.
      - ff_hot
      - ss_cold_low_rc
    * - phase margin, first and second integrator, deg
-     - 69.7, 68.5
-     - 70.7, 70.5
-     - 66.7, 65.2
-     - 58.3, 57.9
+     - 74.1, 73.6
+     - 74.7, 75.5
+     - 70.8, 69.9
+     - 62.4, 63.2
    * - phase margin, inverter and park buffer, deg
-     - 96.4, 71.1
-     - 97.0, 85.5
-     - 95.5, 63.4
-     - 94.2, 85.2
+     - 102.2, 79.8
+     - 101.8, 93.7
+     - 102.4, 72.7
+     - 100.7, 96.6
    * - integrator OTA open-loop gain times frequency at 1 MHz on the core's
        load (ota_gbw_mhz, least of the four loops), MHz
-     - 52.3
-     - 39.4
-     - 67.6
-     - 68.9
+     - 62.6
+     - 46.4
+     - 83.5
+     - 83.5
 
-The extracted core lowers the integrator margins at ss_cold_low_rc by about
-1.6 degrees against the schematic (59.5 degrees in ``doc/records/crossings.txt``).
-The open-loop figures were taken again after design note 16, with the probed
-virtual ground held to ground instead of vcm. At ss_cold the first
-integrator's OTA on the MOS path reads 39.4 MHz, 1.4% under the 40 MHz that
-the tracking budget assumes. The model's fitted gain reads 40.1 MHz there
-(section 9), because two poles and a zero smooth a doublet of the load near
-1 MHz. The tracking rows, which that budget protects, hold with 1.1% to
-spare (0.92% worst against 2%).
+Before the margins of design note 27 the same table read 57.9 degrees at
+worst and 39.4 MHz at ss_cold, with the OTAs on their schematics. The model's
+fitted gain reads 46.6 MHz at ss_cold (section 9). Both hold the 44 MHz that
+the drawn OTA keeps above the tracking budget's 40 MHz.
 
 7. Core layout
 --------------
