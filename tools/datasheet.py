@@ -269,9 +269,9 @@ def logic_current(values, figures):
         raise DatasheetError("a corner of the module run printed no idd_meas_ua")
     least, most = min(spread, key=spread.get), max(spread, key=spread.get)
     return (f"The module testbench draws {analog[0]:.0f} uA while measuring at tt, and the sequencer's "
-            f"flow power report\nadds {logic[0]:.0f} uA at 32 MHz (an estimate at the default switching "
-            f"activity), so the\nmeasuring current with the logic is {analog[0] + logic[0]:.0f} uA "
-            f"against the limit of 750 uA.\nThe limit holds at tt alone. The analog measuring current "
+            f"flow power report\nadds {logic[0]:.0f} uA at 32 MHz (at the switching activity of the logic "
+            f"testbench's own\ncounting window on the routed netlist), so the measuring current with the logic "
+            f"is\n{analog[0] + logic[0]:.0f} uA against the limit of 750 uA. The limit holds at tt alone. The analog measuring current "
             f"runs from {spread[least]:.0f} uA ({least})\nto {spread[most]:.0f} uA ({most}) over the "
             f"corners, because the bias currents go as 1/R^2 of\nres_high_po, so a supply sized with "
             f"the logic's share needs {spread[most] + logic[0]:.0f} uA.\n")

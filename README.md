@@ -298,17 +298,21 @@ which come from the routed sequencer.
 | worst hold slack, slow corner | 0.373 ns |
 | worst setup slack, fast corner | 9.64 ns |
 | worst hold slack, fast corner | 0.143 ns |
-| logic supply current at 32 MHz, typical | 130.1 uA |
+| logic supply current at 32 MHz, typical | 133.1 uA |
 | run time, two threads | 127 s wall, 2.8 min of CPU time |
 
-The current is the total of report_power divided by 1.8 V. No workload is
-simulated, so every input is given OpenSTA's default activity of 0.1
-transitions a clock cycle at a duty of 0.5, which the logic propagates, and
-the current is an estimate. The clock tree and the registers draw nearly all
-of it, so the activity moves it little. The worst setup path runs from TEST
-through the gate of SDO, which spends both port budgets. The
-project's goal holds this current plus the measuring current of the module
-testbench at tt (578 uA) to 750 uA, and the sum is 708 uA.
+The current is the total of report_power divided by 1.8 V. The flow bench
+writes the routed netlist, runs the logic testbench's first measurement on
+it in Icarus with the kit's cell models, and dumps the sequencer's ports and
+cell pins from the arming edge to VALID, the window over which the module's
+measuring current is averaged. report_power reads that VCD, and
+`kurtau.flow` fails if any pin is left to a default activity (all 2,100 are
+annotated). The clock tree and the registers draw 97% of the current, so the
+activity moves it little: OpenSTA's default of 0.1 transitions a cycle gave
+130.1 uA. The worst setup path runs from TEST through the gate of SDO, which
+spends both port budgets. The project's goal holds this current plus the
+measuring current of the module testbench at tt (578 uA) to 750 uA, and the
+sum is 711 uA.
 
 ## 9 Behavioural model
 
