@@ -116,9 +116,10 @@ as long (design note 26).
 
 On a fresh machine of this kind, with ngspice, Icarus Verilog, Magic, netgen,
 KLayout, the SKY130 kit under `$PDK_ROOT` and signoff installed, two commands
-do all set-up. The first installs the Python packages, draws the core, and
-runs the module at the typical corner on the extracted core, and prints both
-counts, lambda and the code. The second runs every test.
+do all set-up. The first installs the Python packages, draws every analog
+block and both banks, runs the module at the typical corner on their
+extracted layouts, and prints both counts, lambda and the code. The second
+runs every test.
 
     python3 -m pip install -r requirements.txt && make typ
     make test
@@ -149,10 +150,10 @@ specification's aim of 30 minutes.
 
 | Target | What it does |
 |---|---|
-| `make typ` | module testbench at tt on the extracted core: counts, lambda, code |
+| `make typ` | module testbench at tt on the extracted blocks: counts, lambda, code |
 | `make corners` | module testbench at the four corners, recorded in `doc/records/corners.txt` |
 | `make mc` | the same with 10 mismatch samples at each locked corner, recorded in `doc/records/mc.txt` |
-| `make nominal` | writes the firmware constants `kurtau/nominal.py` (the nominal counts, capacitances and the bank at code 64) from the typical run on the extracted core and bank |
+| `make nominal` | writes the firmware constants `kurtau/nominal.py` (the nominal counts, capacitances and both banks at code 64) from the typical run on the extracted blocks |
 | `make test` | the sequencer's Icarus testbench and the Python tests |
 | `make records` | shifts test-mode records out of the RTL in Icarus into `tests/cases/records.txt` |
 | `make model` | the model testbench at the four corners, then the model's long records over target codes 48 to 127 and 4000 clock phases and jitter draws, in `doc/records/model.txt` |
