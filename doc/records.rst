@@ -233,7 +233,9 @@ which now run beside the module's, ended SIGNOFF PASS, and the module's ended
 SIGNOFF FAIL on the start-up probe and the power-down fault (design note 35).
 With 8 runs at once each module run took 673 s (tt) to 746 s
 (ss_cold_low_rc), from run.sp to run.log in their folders (design note 34).
-{ci2}
+With the start-up probe and the fault mended, ``CI=true bash .ci/run`` on a
+clean clone of commit 2da3b9c with an empty HOME took 80 min 18 s on 8 cores, with
+518 min 21 s of CPU time, and every configuration ended SIGNOFF PASS.
 
 6. Stability
 ------------

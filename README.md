@@ -51,43 +51,44 @@ codes that each run's counts give.
 
 The table below is the specification table (`build/signoff/kurtau/spec/table.md`)
 of `signoff run -j 8 signoff/kurtau.toml` as `.ci/run` made it at commit
-bbb5962 on a clean clone with an empty HOME, where it ended SIGNOFF PASS, as
-did `signoff run signoff/kurtau_core.toml`, `signoff run
-signoff/kurtau_bank.toml` and `signoff run signoff/kurtau_rbank.toml`. In
-every module row the oscillator core kurtau_core and the separate front-end
-banks kurtau_bank and kurtau_rbank are simulated from their extracted layouts
-(sections 6, 10 and 11), and every other block from its schematic with
-estimated wire loads. signoff calls such a figure "on the schematic", because
-not every block is drawn. The tracking rows judge the extracted MIM bank at
-the code that each run's counts give, and the resistor rows the extracted
-resistor bank at round(gamma x 64) and the product of both banks. The corners
-are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C), ff_hot (1.98 V,
-70 C, low R and C) and the project's own ss_cold_low_rc (ss, 1.62 V, 0 C, low
-R and C), the worst crossing, with 10 fixed-seed mismatch samples at each of
-the first three where a row asks for them. The model rows come from the
-behavioural model (section 9), the logic rows from the RTL in Icarus and the
-flow rows from the routed sequencer (section 8). The stretch row on target
-codes 48 to 127 is missed where codes above 108 saturate in the 7-bit bank,
-and gates nothing. The datasheet, `doc/datasheet.rst`, is written from this
-table by `make datasheet`.
+2da3b9c on a clean clone with an empty HOME, where it ended SIGNOFF PASS, as
+did the configurations of the core, both banks and the four drawn blocks
+(`signoff/kurtau_core.toml`, `kurtau_bank.toml`, `kurtau_rbank.toml`,
+`kurtau_ota.toml`, `kurtau_cmp.toml`, `kurtau_bias.toml` and
+`kurtau_vcm.toml`). In every module row each analog block and the separate
+front-end banks are simulated from their extracted layouts (sections 6, 10,
+11 and 12), and only the kit's buffer cells between the sequencer and the
+analog blocks from their schematic netlists. signoff calls such a figure "on
+the schematic" because of those buffers. The tracking rows judge the
+extracted MIM bank at the code that each run's counts give, and the resistor
+rows the extracted resistor bank at round(gamma x 64) and the product of both
+banks. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C),
+ff_hot (1.98 V, 70 C, low R and C) and the project's own ss_cold_low_rc (ss,
+1.62 V, 0 C, low R and C), the worst crossing, with 10 fixed-seed mismatch
+samples at each of the first three where a row asks for them. The model rows
+come from the behavioural model (section 9), the logic rows from the RTL in
+Icarus and the flow rows from the routed sequencer (section 8). The stretch
+row on target codes 48 to 127 is missed where codes above 108 saturate in the
+7-bit bank, and gates nothing. The datasheet, `doc/datasheet.rst`, is written
+from this table by `make datasheet`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | MOS count over MIM count, typical | at least 0.95, at most 1.05 | 1 |  | tt | 1 | 1 | met on the schematic |
-| bank at round(lambda x 64) against 64 typical units x Cmos/Cmos_nom, nominal devices | at least -2, at most 2 | 1.0663 | % | ss_cold | -0.66667 | 1.0663 | met on the schematic |
-| bank at round(lambda x 64) against 64 typical units x Cmos/Cmos_nom, with mismatch | at least -2, at most 2 | 1.1039 | % | ss_cold sample 8 | -0.53274 | 1.1039 | met on the schematic |
-| START to counts valid | at most 70 | 60.079 | us | ss_cold | 44.672 | 60.079 | met on the schematic |
-| supply current while measuring | at most 750 | 577.88 | uA | tt | 577.88 | 577.88 | met on the schematic |
-| bank at round(lambda x 64) against 64 typical units, reference spread included | at least -6, at most 6 | 0.50942 | % | ff_hot sample 7 | -0.45837 | 0.50942 | met on the schematic (stretch) |
-| lambda from counts against lambda from ac capacitances, extracted core | at least -1.5, at most 1.5 | -0.79815 | % | ss_cold_low_rc | -0.79815 | 0.66589 | met on the schematic |
-| phase margin, first integrator OTA with its load, both paths | at least 55 | 58.43 | deg | ss_cold_low_rc | 58.43 | 81.786 | met on the schematic |
-| phase margin, second integrator OTA with its load, both paths | at least 55 | 58.036 | deg | ss_cold_low_rc | 58.036 | 81.056 | met on the schematic |
-| phase margin, inverter OTA with its load | at least 55 | 94.203 | deg | ss_cold_low_rc | 94.203 | 97.03 | met on the schematic |
-| phase margin, park buffer OTA with its load | at least 55 | 63.405 | deg | ff_hot | 63.405 | 85.401 | met on the schematic |
-| bias current within 5% of final, after pd is released at the end of the supply ramp | at most 5 | 0.95393 | us | ss_cold tramp=0.0001 | 0.82598 | 0.95393 | met on the schematic |
-| oscillator amplitude 12 us after pd is released, against its final value | at least -10, at most 10 | -0.61195 | % | ss_cold_low_rc tramp=1e-06 | -0.61195 | -0.081038 | met on the schematic |
-| analog power-down current | at most 1 | 0.091435 | uA | ff_hot | 0.091435 | 0.091435 | met on the schematic |
-| model count ratio against the transistor count ratio | at least -1, at most 1 | -0.19231 | % | tt | -0.19231 | 0.16922 | met on the schematic |
+| bank at round(lambda x 64) against 64 typical units x Cmos/Cmos_nom, nominal devices | at least -2, at most 2 | 1.052 | % | ss_cold | -0.67732 | 1.052 | met on the schematic |
+| bank at round(lambda x 64) against 64 typical units x Cmos/Cmos_nom, with mismatch | at least -2, at most 2 | 1.067 | % | ss_cold sample 10 | -0.54146 | 1.067 | met on the schematic |
+| START to counts valid | at most 70 | 60.047 | us | ss_cold | 44.641 | 60.047 | met on the schematic |
+| supply current while measuring | at most 750 | 578.25 | uA | tt | 578.25 | 578.25 | met on the schematic |
+| bank at round(lambda x 64) against 64 typical units, reference spread included | at least -6, at most 6 | 0.50051 | % | ff_hot sample 8 | -0.48168 | 0.50051 | met on the schematic (stretch) |
+| lambda from counts against lambda from ac capacitances, extracted core | at least -1.5, at most 1.5 | -0.53003 | % | ss_cold_low_rc | -0.53003 | 0.48961 | met on the schematic |
+| phase margin, first integrator OTA with its load, both paths | at least 55 | 62.442 | deg | ss_cold_low_rc | 62.442 | 85.936 | met on the schematic |
+| phase margin, second integrator OTA with its load, both paths | at least 55 | 63.232 | deg | ss_cold_low_rc | 63.232 | 85.839 | met on the schematic |
+| phase margin, inverter OTA with its load | at least 55 | 100.72 | deg | ss_cold_low_rc | 100.72 | 102.43 | met on the schematic |
+| phase margin, park buffer OTA with its load | at least 55 | 72.73 | deg | ff_hot | 72.73 | 96.603 | met on the schematic |
+| bias current within 5% of final, after pd is released at the end of the supply ramp | at most 5 | 1.2316 | us | ss_cold tramp=1e-06 | 0.94011 | 1.2316 | met on the schematic |
+| oscillator amplitude 12 us after pd is released, against its final value | at least -10, at most 10 | -1.2358 | % | ss_cold_low_rc tramp=1e-06 | -1.2358 | -0.16395 | met on the schematic |
+| analog power-down current | at most 1 | 0.091394 | uA | ff_hot | 0.091394 | 0.091394 | met on the schematic |
+| model count ratio against the transistor count ratio | at least -1, at most 1 | -0.58134 | % | ff_hot | -0.58134 | 0.19268 | met on the schematic |
 | worst tracking error over target codes 48 to 127, model | at least -2, at most 2 | -15.116 | % | ff_hot | -15.116 | 1.6084 | missed on the schematic (stretch) |
 | failed checks of the self-checking sequencer bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -96,21 +97,26 @@ table by `make datasheet`.
 | worst hold slack, slow corner, 5% derate | at least 0 | 0.3728 | ns | tt | 0.3728 | 0.3728 | met |
 | worst setup slack, fast corner, 5% derate | at least 0 | 9.6352 | ns | tt | 9.6352 | 9.6352 | met |
 | worst hold slack, fast corner, 5% derate | at least 0 | 0.1425 | ns | tt | 0.1425 | 0.1425 | met |
-| integrator OTA gain-bandwidth at 1 MHz on the core's load, both paths | at least 40 | 40.09 | MHz | ss_cold | 40.09 | 40.09 | met on the schematic |
-| oscillator amplitude at the start of the MOS count | at least 120, at most 180 | 138.08 | mV | ss_cold_low_rc | 138.08 | 156.77 | met on the schematic |
-| oscillator amplitude at the start of the MIM count | at least 120, at most 180 | 160.35 | mV | ff_hot | 141.84 | 160.35 | met on the schematic |
-| oscillator amplitude over the last cycles of the start-up run | at least 120, at most 180 | 138.15 | mV | ss_cold_low_rc tramp=0.0001 | 138.15 | 156.85 | met on the schematic |
-| typical counts against the firmware's nominal constants, the larger of the two | at least -1, at most 1 | 0.035682 | counts | tt | 0.035682 | 0.035682 | met on the schematic |
-| resistor bank at round(gamma x 64) against its typical value at code 64, nominal devices | at least -6, at most 6 | 2.9671 | % | ss_cold_low_rc | -1.2376 | 2.9671 | met on the schematic |
-| resistor bank at round(gamma x 64) against its typical value at code 64, with mismatch | at least -6, at most 6 | -1.2604 | % | ff_hot sample 1 | -1.2604 | 0.60453 | met on the schematic |
-| resistor bank at its code times MIM bank at code M, against the typical product at code 64, nominal devices | at least -5, at most 5 | 0.79876 | % | ss_cold_low_rc | -0.75162 | 0.79876 | met on the schematic |
-| resistor bank at its code times MIM bank at code M, against the typical product at code 64, with mismatch | at least -5, at most 5 | -0.77478 | % | ff_hot sample 2 | -0.77478 | 0.18399 | met on the schematic |
-| logic supply current at 32 MHz, flow power report | at most 200 | 130.11 | uA | tt | 130.11 | 130.11 | met |
+| integrator OTA gain-bandwidth at 1 MHz on the core's load, both paths, from the model's fit | at least 44 | 46.565 | MHz | ss_cold | 46.565 | 46.565 | met on the schematic |
+| integrator OTA gain-bandwidth at 1 MHz on the core's load, both paths, read directly from the open-loop gain | at least 44 | 46.376 | MHz | ss_cold | 46.376 | 47.817 | met on the schematic |
+| first integrator's phase margin with its load, both paths, 5 degrees kept for the drawn OTA | at least 60 | 62.442 | deg | ss_cold_low_rc | 62.442 | 85.936 | met on the schematic |
+| second integrator's phase margin with its load, both paths, 5 degrees kept for the drawn OTA | at least 60 | 63.232 | deg | ss_cold_low_rc | 63.232 | 85.839 | met on the schematic |
+| inverter's phase margin with its load, 5 degrees kept for the drawn OTA | at least 60 | 100.72 | deg | ss_cold_low_rc | 100.72 | 102.43 | met on the schematic |
+| park buffer's phase margin with its load, 5 degrees kept for the drawn OTA | at least 60 | 72.73 | deg | ff_hot | 72.73 | 96.603 | met on the schematic |
+| oscillator amplitude at the start of the MOS count | at least 120, at most 180 | 132.21 | mV | ss_cold_low_rc | 132.21 | 150.38 | met on the schematic |
+| oscillator amplitude at the start of the MIM count | at least 120, at most 180 | 137.92 | mV | ss_cold | 137.92 | 153.66 | met on the schematic |
+| oscillator amplitude over the last cycles of the start-up run | at least 120, at most 180 | 132.14 | mV | ss_cold_low_rc tramp=0.0001 | 132.14 | 150.23 | met on the schematic |
+| typical counts against the firmware's nominal constants, the larger of the two | at least -1, at most 1 | -0.0080823 | counts | tt | -0.0080823 | -0.0080823 | met on the schematic |
+| resistor bank at round(gamma x 64) against its typical value at code 64, nominal devices | at least -6, at most 6 | 2.9673 | % | ss_cold_low_rc | -1.2371 | 2.9673 | met on the schematic |
+| resistor bank at round(gamma x 64) against its typical value at code 64, with mismatch | at least -6, at most 6 | 2.0339 | % | ss_cold sample 7 | -1.2867 | 2.0339 | met on the schematic |
+| resistor bank at its code times MIM bank at code M, against the typical product at code 64, nominal devices | at least -5, at most 5 | 0.78815 | % | ss_cold_low_rc | -0.75285 | 0.78815 | met on the schematic |
+| resistor bank at its code times MIM bank at code M, against the typical product at code 64, with mismatch | at least -5, at most 5 | 1.5722 | % | ss_cold sample 7 | -0.82488 | 1.5722 | met on the schematic |
+| logic supply current at 32 MHz, flow power report | at most 200 | 133.11 | uA | tt | 133.11 | 133.11 | met |
 
-The same `.ci/run` took 57 min 0 s on 8 cores, with 339 minutes of CPU time, over
-the specification's aim of 30 minutes (`doc/records.rst`, section 5). Every
-module run carries the extracted resistor bank, which made it about 1.6 times
-as long (design note 26).
+The same `.ci/run` took 80 min 18 s on 8 cores, with 518 min 21 s of CPU time, over
+the specification's aim of 30 minutes (`doc/records.rst`, section 5). With
+every analog block extracted, a module run took 673 s to 746 s with eight at
+once (design note 34).
 
 ## 2 Set-up
 
